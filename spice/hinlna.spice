@@ -6,6 +6,13 @@ xcore rfin out vbp vcas vdda vss hinlna_core
 xfb out fs fbk rfin vdda vss hinlna_fb
 xbuf out rfout vdda vss hinlna_buf
 
+* follower well junctions, kept here so that the leaves match their layout
+* (magic extracts no pw2dn, and ps2dn only under the photodiode marker)
+xdpwfb fs vdda hinlna_pw2dn area=600 perim=100
+xdnwfb vss vdda hinlna_ps2dn area=900 perim=120
+xdpwbuf rfout vdda hinlna_pw2dn area=800 perim=120
+xdnwbuf vss vdda hinlna_ps2dn area=1100 perim=140
+
 * estimated wire loads, main rf nets
 cwrfin rfin vss 30f
 cwout out vss 20f

@@ -6,26 +6,19 @@ S {}
 E {}
 T {follower into 150 fF and 2 kOhm
 own p-well tied to source} 620 -220 0 0 0.3 0.3 {}
-T {follower p-well to deep n-well} 1300 -220 0 0 0.3 0.3 {}
-T {deep n-well to substrate} 20 -150 0 0 0.3 0.3 {}
 T {0.7 mA sink, 1 mA with the load
 quieter than a mirror} 620 20 0 0 0.3 0.3 {}
 N -160 -320 0 -320 {lab=vdda}
 N 0 -320 420 -320 {lab=vdda}
-N 420 -320 1080 -320 {lab=vdda}
-N 0 -320 0 -230 {lab=vdda}
 N 420 -320 420 -230 {lab=vdda}
-N 1080 -320 1080 -230 {lab=vdda}
 N 320 -200 380 -200 {lab=out}
 N 420 -200 540 -200 {lab=rfout}
 N 420 -170 420 -100 {lab=rfout}
 N 420 -100 420 10 {lab=rfout}
 N 420 -100 1080 -100 {lab=rfout}
-N 1080 -170 1080 -100 {lab=rfout}
 N 1080 -100 1160 -100 {lab=rfout}
 N 360 40 400 40 {lab=vss}
 N 420 70 420 240 {lab=vss}
-N 0 -170 0 240 {lab=vss}
 N -160 240 0 240 {lab=vss}
 N 0 240 420 240 {lab=vss}
 C {devices/iopin.sym} -160 -320 0 1 {name=p1 lab=vdda}
@@ -47,18 +40,6 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 -200 0 1 {name=p6 lab=rfout}
-C {sky130_fd_pr/diode.sym} 1080 -200 0 0 {name=DPW
-model=model__parasitic__diode_pw2dn
-area=800
-perim=120
-spiceprefix=X
-}
-C {sky130_fd_pr/diode.sym} 0 -200 0 0 {name=DDN
-model=model__parasitic__diode_ps2dn
-area=1100
-perim=140
-spiceprefix=X
-}
 C {sky130_fd_pr/res_high_po.sym} 420 40 2 1 {name=RSB
 W=5.73
 L=14.6

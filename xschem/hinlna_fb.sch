@@ -6,28 +6,21 @@ S {}
 E {}
 T {follower at 0.5 mA, 1/gm near 100 Ohm
 own p-well tied to source} 620 -220 0 0 0.3 0.3 {}
-T {follower p-well to deep n-well} 1300 -220 0 0 0.3 0.3 {}
-T {deep n-well to substrate} 20 -150 0 0 0.3 0.3 {}
 T {1.3 kOhm sink, 0.5 mA at one vgs
 quieter than a mirror} 620 -40 0 0 0.3 0.3 {}
 T {200 Ohm feedback, sets the 50 Ohm
 match with the loop gain} 1420 60 0 0 0.3 0.3 {}
 N -160 -320 0 -320 {lab=vdda}
 N 0 -320 420 -320 {lab=vdda}
-N 420 -320 1080 -320 {lab=vdda}
-N 0 -320 0 -230 {lab=vdda}
 N 420 -320 420 -230 {lab=vdda}
-N 1080 -320 1080 -230 {lab=vdda}
 N 320 -200 380 -200 {lab=out}
 N 420 -200 540 -200 {lab=fs}
 N 420 -170 420 -100 {lab=fs}
 N 420 -100 420 -50 {lab=fs}
 N 420 -100 1080 -100 {lab=fs}
-N 1080 -170 1080 -100 {lab=fs}
 N 1080 -100 1160 -100 {lab=fs}
 N 380 -20 400 -20 {lab=vss}
 N 420 10 420 240 {lab=vss}
-N 0 -170 0 240 {lab=vss}
 N -160 240 0 240 {lab=vss}
 N 0 240 420 240 {lab=vss}
 N 1240 0 1240 50 {lab=fbk}
@@ -56,18 +49,6 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 -200 0 1 {name=p7 lab=fs}
-C {sky130_fd_pr/diode.sym} 1080 -200 0 0 {name=DPW
-model=model__parasitic__diode_pw2dn
-area=600
-perim=100
-spiceprefix=X
-}
-C {sky130_fd_pr/diode.sym} 0 -200 0 0 {name=DDN
-model=model__parasitic__diode_ps2dn
-area=900
-perim=120
-spiceprefix=X
-}
 C {sky130_fd_pr/res_high_po.sym} 420 -20 2 1 {name=RS
 W=5.73
 L=22
