@@ -8,10 +8,10 @@ xbuf out rfout vdda vss hinlna_buf
 
 * follower well junctions, kept here so that the leaves match their layout
 * (magic extracts no pw2dn, and ps2dn only under the photodiode marker)
-xdpwfb fs vdda hinlna_pw2dn area=600 perim=100
-xdnwfb vss vdda hinlna_ps2dn area=900 perim=120
-xdpwbuf rfout vdda hinlna_pw2dn area=800 perim=120
-xdnwbuf vss vdda hinlna_ps2dn area=1100 perim=140
+xdpwfb fs vdda hinlna_pw2dn area=150 perim=50
+xdnwfb vss vdda hinlna_ps2dn area=300 perim=70
+xdpwbuf rfout vdda hinlna_pw2dn area=200 perim=60
+xdnwbuf vss vdda hinlna_ps2dn area=350 perim=80
 
 * estimated wire loads, main rf nets
 cwrfin rfin vss 30f

@@ -45,6 +45,15 @@ T {pulls vbp toward
 its final level} 4120 170 0 0 0.3 0.3 {}
 T {limits the vbp
 pull-down current} 4120 -30 0 0 0.3 0.3 {}
+T {holds vbp at vdda as vdda
+collapses, so the decoupling
+cannot pull vbp below vss} 2870 -230 0 0 0.3 0.3 {}
+N 2750 -230 2750 -300 {lab=vbp}
+N 2750 -300 2830 -300 {lab=vbp}
+N 2710 -200 2670 -200 {lab=pd}
+N 2750 -200 2810 -200 {lab=vss}
+N 2750 -170 2750 -100 {lab=vdda}
+N 2750 -100 2830 -100 {lab=vdda}
 N -40 200 -60 200 {lab=ibias}
 N -60 200 -60 140 {lab=ibias}
 N -60 140 0 140 {lab=ibias}
@@ -208,14 +217,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 200 -250 2 1 {name=R1R
 W=1.41
-L=129.6
+L=118.8
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/pfet_01v8.sym} 580 -400 0 0 {name=MPD
-W=2.7
-L=0.18
+W=5.17
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -276,7 +285,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 1 0 {name=CBN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 1 0 {name=CBN
 W=40
 L=4
 nf=4
@@ -287,10 +296,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1950 300 1 0 {name=CCS
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1950 300 1 0 {name=CCS
 W=40
 L=4
 nf=4
@@ -301,7 +310,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2330 200 0 0 {name=SN
@@ -433,3 +442,21 @@ C {devices/lab_pin.sym} 4060 200 0 1 {name=p43 lab=vss}
 C {devices/lab_pin.sym} 4080 -100 0 1 {name=p44 lab=vbp}
 C {devices/lab_wire.sym} 4000 100 0 0 {name=p45 lab=fp}
 C {devices/lab_pin.sym} 3920 0 0 0 {name=p46 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2730 -200 0 0 {name=SP
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2830 -300 0 1 {name=p60 lab=vbp}
+C {devices/lab_pin.sym} 2670 -200 0 0 {name=p61 lab=pd}
+C {devices/lab_pin.sym} 2810 -200 0 1 {name=p62 lab=vss}
+C {devices/lab_pin.sym} 2830 -100 0 1 {name=p63 lab=vdda}

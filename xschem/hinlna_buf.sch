@@ -26,9 +26,9 @@ C {devices/iopin.sym} -160 240 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 320 -200 0 0 {name=p3 lab=out}
 C {devices/opin.sym} 1160 -100 0 0 {name=p5 lab=rfout}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MB
-W=150
+W=50
 L=0.15
-nf=30
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -51,9 +51,9 @@ C {devices/opin.sym} 1160 -220 0 0 {name=p6 lab=out}
 C {devices/lab_wire.sym} 200 0 0 0 {name=p12 lab=x}
 C {devices/lab_pin.sym} 1080 -80 0 1 {name=p13 lab=nl}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -360 0 0 {name=MP
-W=120
-L=0.18
-nf=24
+W=240
+L=0.15
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 540 100 0 1 {name=p9 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 2 1 {name=R1
 W=5.73
-L=12
+L=11
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -105,13 +105,13 @@ mult=1
 C {devices/lab_pin.sym} -40 -200 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1080 -160 2 1 {name=RL
 W=5.73
-L=4
+L=4.5
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 1040 -160 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 1 0 {name=CL
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 0 1 0 {name=CL
 W=90
 L=4
 nf=9
@@ -122,6 +122,6 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }

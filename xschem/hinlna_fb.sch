@@ -35,9 +35,9 @@ C {devices/opin.sym} 1160 -100 0 0 {name=p4 lab=fs}
 C {devices/iopin.sym} 1320 0 0 0 {name=p5 lab=fbk}
 C {devices/iopin.sym} 1320 160 0 0 {name=p6 lab=rfin}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF
-W=100
+W=120
 L=0.15
-nf=20
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,7 +59,7 @@ mult=1
 C {devices/lab_pin.sym} 380 -20 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1240 80 2 1 {name=RF
 W=5.73
-L=2.2
+L=1.8
 model=res_high_po
 spiceprefix=X
 mult=1

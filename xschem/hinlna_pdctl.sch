@@ -284,9 +284,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -300 0 0 {name=MH
-W=1600
+W=3200
 L=0.25
-nf=160
+nf=320
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -304,7 +304,7 @@ model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2300 100 1 0 {name=CD
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 100 1 0 {name=CD
 W=16
 L=8
 nf=2
@@ -315,7 +315,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2580 100 0 0 {name=SD
@@ -444,7 +444,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1900 100 1 0 {name=CVA
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 1 0 {name=CVA
 W=200
 L=4
 nf=20
@@ -455,7 +455,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -300 0 1 {name=p8 lab=vdd}
