@@ -41,7 +41,7 @@ main: all
 	signoff sim signoff/hinlna.toml tone --corner tt
 	signoff sim signoff/hinlna.toml ac --corner tt
 
-signoff: all
+signoff: all layout
 	set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run $$config; done
 
 check: test signoff
@@ -52,7 +52,67 @@ plots: all
 	signoff sim signoff/hinlna.toml wake --corner tt --out build/plots/wake
 	$(PYTHON) doc/plots.py build/plots doc
 
+# the shortest bench of each block at the range crossings of benches/crossings.toml;
+# every run is attempted, then missing runs fail the target
+CROSSINGS := ff_hot_1v62 ss_cold_1v98 ss_rc_low ff_rc_high sf fs
+CROSSING_BENCHES := ac noise loop wake pd headroom
+
+crossings: all
+	rm -rf build/crossings
+	status=0; \
+	for point in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		mkdir -p build/crossings/$$point; \
+		signoff sim benches/crossings.toml $$bench --corner $$point --out build/crossings/$$point/$$bench \
+			> build/crossings/$$point/$$bench.log 2>&1 \
+			|| { echo "crossings: $$bench at $$point failed, see build/crossings/$$point/$$bench.log"; status=1; }; \
+	done; done; \
+	$(PYTHON) -m meas.gather build/crossings --config benches/crossings.toml \
+		--limits signoff/hinlna.limits.toml --benches $(shell echo $(CROSSING_BENCHES) | tr ' ' ',') \
+		--table build/crossings/table.md || status=1; \
+	exit $$status
+
+# transistor two-tone and single-tone linearity at the corners of benches/linearity.toml,
+# outside ci; LINEARITY_CORNERS=tt runs one corner
+LINEARITY_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+linearity twotone: all
+	rm -rf build/$@
+	status=0; \
+	for corner in $(LINEARITY_CORNERS); do \
+		mkdir -p build/$@/$$corner; \
+		signoff sim benches/linearity.toml $@ --corner $$corner --out build/$@/$$corner/$@ \
+			> build/$@/$$corner/$@.log 2>&1 \
+			|| { echo "$@: $$corner failed, see build/$@/$$corner/$@.log"; status=1; }; \
+	done; \
+	$(PYTHON) -m meas.gather build/$@ --config benches/linearity.toml --limits signoff/hinlna.limits.toml \
+		--points $(shell echo $(LINEARITY_CORNERS) | tr ' ' ',') --benches $@ --table build/$@/table.md \
+		|| status=1; \
+	exit $$status
+
+# drawn blocks: magic writes build/layout/CELL.gds from layout/CELL.tcl
+# magic would load a stale CELL.mag in place of a new cell, so none is kept, and a
+# failing script leaves magic at its prompt, so stdin is closed and the gds checked
+LAYOUTS := hinlna_core hinlna_fb hinlna_buf
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+$(LAYOUTS:%=build/layout/%.gds): build/layout/%.gds: build/xschem/%.spice
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/$*.mag build/layout/$*_*.mag
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl . < /dev/null > $*.log 2>&1
+	test -s $@ || { grep -i 'error' build/layout/$*.log; exit 1; }
+	grep 'area' build/layout/$*.log
+
+# doc/layout_CELL.png, a picture of each drawn block
+layout-png: layout
+	for cell in $(LAYOUTS); do \
+		klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout_$${cell#hinlna_}.png || exit 1; \
+	done
+
 clean:
 	rm -rf build
 
-.PHONY: netlists venv all test main signoff check plots clean
+.PHONY: netlists venv all test main signoff check plots crossings linearity twotone layout layout-png clean

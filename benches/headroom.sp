@@ -11,7 +11,7 @@ ren drive en 1k
 
 * probe of the size of mp in hinlna_core, set afterwards to the bias that mp sees,
 * so that the margin reads the same on the schematic and on the extracted core
-xprobe pdrain pgate psource psource sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=48
+xprobe pdrain pgate psource psource sky130_fd_pr__pfet_01v8 l=0.15 w=200 nf=40
 vpdrain pdrain 0 0
 vpgate pgate 0 0
 vpsource psource 0 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements, by working concrete cases through it at the worst corner. The table keeps each fault that held for the plan, its fix, and the test or run that covers it. Findings R1 to R7 come from the first review and R8 and R9 from a second one. Figures quoted under "covered by" are the ones reported in the README results table, from the runs named there.
+The plan was reviewed before design work against the requirements, by working concrete cases through it at the worst corner. The table keeps each fault that held for the plan, its fix, and the test or run that covers it. Findings R1 to R7 come from the first review, R8 and R9 from a second one, R10 to R16 from the review of the first cut on transistors, and R17 to R21 from the review of the plan's revisions. Figures quoted under "covered by" are the ones reported in the README results table, from the runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,63 @@ The plan was reviewed before design work against the requirements, by working co
      - high
      - Held on the transistors. R1 carries about half of the core current, which lowers MP's current and gm. NF at ss_hot is still above 5 dB, so the row is open.
      - The nf row at ss_hot. Open, listed in ``signoff/pending`` with its figure.
+   * - R10
+     - The settled supply current of the wake bench moved with the largest time step (4.392 to 4.552 mA at tt against 4.582 mA at the operating point), because the kit's pw2dn and ps2dn models leave about 1.5 pOhm of series resistance and ngspice's current balance then holds only to about 2^-14 A.
+     - high
+     - The well junctions use copies of the kit's models without ``rs``, written by ``make`` from the PDK (doc/notes/well-diode-rs.rst). Every bench was run again.
+     - The ``settled`` bench and its rows ``settled_step`` (two largest steps, 1 and 10 ns, within 0.5%) and ``settled_op`` (within 2% of the operating point) at every corner.
+   * - R11
+     - NF at ss_hot is set by M1's gm at a fixed 3 mA and by about 1 pF at rfin (6.19 dB in the first cut).
+     - high
+     - No fix within the topology and the 3 mA budget. Four recorded attempts and a current sweep are in doc/notes/noise-hot.rst. Even 7.6 mA in M1 gives 5.03 dB at ss_hot. The larger load needed for R13 and R19 also raised NF at tt above 5 dB.
+     - The nf row at every corner and at the crossings. Open, listed in ``signoff/pending`` with its best figure.
+   * - R12
+     - The pole at ``out`` left little real loop gain at 2.44 GHz, so S11 read -5.15 dB at ss_hot, -7.84 dB at the fs crossing and -8.13 dB in the worst of 30 mismatch samples.
+     - high
+     - Less capacitance at ``out`` and ``fs``: MB 50 um, the follower wells drawn at 94 and 46 um2 instead of the 600 and 800 um2 first estimated, and RF 1.8 um long (doc/notes/sshot-match.rst).
+     - The s11 row at every corner, the ``s11_mismatch`` row (30 fixed-seed samples at tt), the s11 row of signoff/hinlna_fb.toml with the follower extracted, and the fs crossing in doc/crossings.rst.
+   * - R13
+     - MP left saturation at ss_cold (Vds - Vdsat = -0.048 V), which cut the loop gain at 1 MHz from 45 to 19.
+     - medium
+     - MP 240 um at L = 0.15 um, a 3200 um header, MF 120 um and R1 11 um long (doc/notes/headroom.rst).
+     - The ``mp_headroom`` row at ss_cold (at least +0.05 V), read by the ``headroom`` bench from a probe of MP's size at MP's bias, so that it holds on the extracted core too.
+   * - R14
+     - The followers set an input intercept near -18.5 dBm, against the -10 dBm row that the model must meet.
+     - high
+     - No fix within the budgeted follower and buffer currents. Three recorded attempts and a current sweep are in doc/linearity.rst.
+     - ``make linearity`` and ``make twotone``, recorded in doc/linearity.rst. The model's iip3 row is open and listed.
+   * - R15
+     - Claims that the circuit did not hold: M2's current at ff_cold, M1's current over corners, the buffer's 1.028 mA, vbp pushed 0.37 V below vss at power-down, and nfet_01v8 MOS capacitors.
+     - medium
+     - The current split at every corner is recorded in doc/datasheet.rst and the size comments quote simulated values. A switch (SP) holds vbp at vdda as vdda collapses (doc/notes/vbp-power-down.rst). Every MOS capacitor is nfet_01v8_lvt or pfet_01v8.
+     - The pd and wake benches at every corner, and the figures of the datasheet, each naming its run.
+   * - R16
+     - Worst-value picks that no test could catch: S11 from the upper band edge alone, the last tone, the largest phase margin, a swapped band edge in the settling time.
+     - medium
+     - Test cases with the worst value at the low edge and inside the band, the lowest tone first and last, two crossings in both orders, and a settling band crossed between samples.
+     - Those pytest cases, and tests/test_mutations.py, which applies each mutation to a copy of meas/ and requires its test to fail.
+   * - R17
+     - The followers' well junctions never reach the extracted netlists, because the kit's Magic technology extracts no pw2dn and ps2dn only under the photodiode marker.
+     - high
+     - A deep n-well test cell showed that signoff cannot match the junctions (doc/notes/well-junction.rst). The junctions are carried one level up in spice/hinlna.spice, sized from the drawn wells, and Magic's linear well overlap counts a second time.
+     - lvs of hinlna_fb and hinlna_buf, and the capacitance at ``fs`` and ``rfout`` recorded in doc/notes/well-junction.rst.
+   * - R18
+     - A gm-holding bias has no reference to hold gm against, so raising M1's current at the slow and hot corners was no fix for S11 at ss_hot.
+     - high
+     - S11 at ss_hot is closed at the budgeted current (R12). The split at every corner is recorded.
+     - The s11 row at ss_hot on the extracted netlists.
+   * - R19
+     - The match and linearity levers raise ``out``, where MP was already in triode at ss_cold.
+     - high
+     - The margin is an own row, and every change to the followers and to M1 was run against it (R13).
+     - The ``mp_headroom`` row at ss_cold.
+   * - R20
+     - The cubic-fit levels collided with the follower's cut-off, and -40 dBm implies nothing about a -10 dBm intercept.
+     - medium
+     - Levels are chosen by the followers' current swing (at most half of their bias), against a low-level run on the same time grid, with a linear circuit proving the floor.
+     - ``make linearity`` and ``make twotone``, and the pytest case of a linear circuit whose compression reads zero within the floor.
+   * - R21
+     - Dropping the drawn blocks' wire loads would remove routing between blocks that no extraction holds.
+     - medium
+     - Only the loads on ``fs`` and ``fbk``, which lie wholly inside the drawn follower, were dropped. The loads on ``out``, ``rfin`` and ``rfout`` stay, re-estimated from the placement of the drawn blocks.
+     - The extracted rows of signoff/hinlna.toml.

@@ -6,18 +6,18 @@ xcore rfin out vbp vcas vdda vss hinlna_core
 xfb out fs fbk rfin vdda vss hinlna_fb
 xbuf out rfout vdda vss hinlna_buf
 
-* follower well junctions, kept here so that the leaves match their layout
-* (magic extracts no pw2dn, and ps2dn only under the photodiode marker)
-xdpwfb fs vdda hinlna_pw2dn area=150 perim=50
-xdnwfb vss vdda hinlna_ps2dn area=300 perim=70
-xdpwbuf rfout vdda hinlna_pw2dn area=200 perim=60
-xdnwbuf vss vdda hinlna_ps2dn area=350 perim=80
+* follower well junctions, sized from the drawn wells of hinlna_fb and hinlna_buf and
+* kept here so that the leaves match their layout (magic extracts no pw2dn, and
+* ps2dn only under the photodiode marker); magic's well overlap counts again
+xdpwfb fs vdda hinlna_pw2dn area=93.65 perim=40.58
+xdnwfb vss vdda hinlna_ps2dn area=139.69 perim=48.82
+xdpwbuf rfout vdda hinlna_pw2dn area=45.94 perim=27.14
+xdnwbuf vss vdda hinlna_ps2dn area=78.13 perim=35.38
 
-* estimated wire loads, main rf nets
+* estimated wire loads between the blocks, main rf nets; fs and fbk are
+* wholly inside the drawn follower, so its extraction holds them
 cwrfin rfin vss 30f
 cwout out vss 20f
-cwfs fs vss 10f
-cwfbk fbk vss 5f
 cwrfout rfout vss 30f
 
 * estimated wire loads, bias and control nets

@@ -223,7 +223,7 @@ spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/pfet_01v8.sym} 580 -400 0 0 {name=MPD
-W=5.17
+W=4.31
 L=0.15
 nf=1
 mult=1

@@ -51,9 +51,9 @@ C {devices/opin.sym} 1160 -220 0 0 {name=p6 lab=out}
 C {devices/lab_wire.sym} 200 0 0 0 {name=p12 lab=x}
 C {devices/lab_pin.sym} 1080 -80 0 1 {name=p13 lab=nl}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -360 0 0 {name=MP
-W=240
+W=200
 L=0.15
-nf=48
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

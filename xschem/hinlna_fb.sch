@@ -59,7 +59,7 @@ mult=1
 C {devices/lab_pin.sym} 380 -20 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1240 80 2 1 {name=RF
 W=5.73
-L=1.8
+L=1.4
 model=res_high_po
 spiceprefix=X
 mult=1

@@ -284,9 +284,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -300 0 0 {name=MH
-W=3200
+W=4800
 L=0.25
-nf=320
+nf=480
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

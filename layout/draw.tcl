@@ -1,0 +1,219 @@
+# drawing helpers, the isolated source follower and the resistor with dummies
+# every coordinate is in um
+
+proc um_box {x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    um_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# bounding box of one layer's paint inside an area of the edit cell
+proc layer_bbox {layer x1 y1 x2 y2} {
+    um_box $x1 $y1 $x2 $y2
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {$found eq ""} {
+        error "no $layer in $x1 $y1 $x2 $y2"
+    }
+    return [lmap v $found {magic::i2u $v}]
+}
+
+# contact squares centred on a point, from the lower layer to the upper
+proc stack {x y from to} {
+    set order {li m1 m2 m3 m4}
+    set cuts {
+        li {viali 0.17 0.17 0.37}
+        m1 {via1 0.26 0.37 0.37}
+        m2 {via2 0.28 0.40 0.40}
+        m3 {via3 0.32 0.44 0.44}
+    }
+    for {set i [lsearch $order $from]} {$i < [lsearch $order $to]} {incr i} {
+        set lower [lindex $order $i]
+        set upper [lindex $order [expr {$i + 1}]]
+        lassign [dict get $cuts $lower] cut size below above
+        foreach layer [list $lower $upper] half [list [expr {$below / 2.0}] [expr {$above / 2.0}]] {
+            rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+        set h [expr {$size / 2.0}]
+        rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    um_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# nfet_01v8_lvt follower on the origin of the edit cell, in its own p-well and
+# deep n-well; the generator's guard ring is the p-well tie, and the gate column
+# runs on met3 so that the source strap on met2 reaches the leftmost source
+proc follower {w l nf strap} {
+    set params [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] \
+        [list w [expr {double($w) / $nf}] l $l nf $nf guard 1]]
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__nfet_01v8_lvt_draw $params
+
+    # generator geometry
+    lassign [layer_bbox pwell -100 -100 100 100] pw_x1 pw_y1 pw_x2 pw_y2
+    lassign [layer_bbox ndiffc -100 -100 100 100] sd_x1 sd_y1 sd_x2 sd_y2
+    lassign [layer_bbox polycont -100 0 100 100] gt_x1 gt_y1 gt_x2 gt_y2
+    lassign [layer_bbox polycont -100 -100 100 0] gb_x1 gb_y1 gb_x2 gb_y2
+    set ring [layer_bbox psubdiff -100 -100 100 100]
+    set ring_x1 [lindex $ring 0]
+    set ring_x2 [lindex $ring 2]
+    set pitch [expr {($sd_x2 - $sd_x1 - 0.17) / $nf}]
+    set x0 [expr {$sd_x1 + 0.085}]
+
+    # gate bars and column
+    set column_x1 [expr {$x0 - 0.2}]
+    set column_x2 [expr {$x0 + 0.2}]
+    set bar_x1 [expr {min($column_x1, $gt_x1, $gb_x1) - 0.06}]
+    set top_y1 [expr {$gt_y1 - 0.03}]
+    set top_y2 [expr {$top_y1 + 0.36}]
+    set bottom_y2 [expr {$gb_y2 + 0.03}]
+    set bottom_y1 [expr {$bottom_y2 - 0.36}]
+    rect m1 $bar_x1 $top_y1 [expr {$gt_x2 + 0.06}] $top_y2
+    rect m1 $bar_x1 $bottom_y1 [expr {$gb_x2 + 0.06}] $bottom_y2
+    set top_via [expr {$top_y1 + 0.2}]
+    set bottom_via [expr {$bottom_y2 - 0.2}]
+    rect m3 $column_x1 [expr {$bottom_via - 0.2}] $column_x2 [expr {$top_via + 0.2}]
+    stack $x0 $top_via m1 m3
+    stack $x0 $bottom_via m1 m3
+
+    # source and drain straps, exits to the right
+    set strap_x1 [expr {$x0 - 0.185}]
+    set exit_x [expr {$ring_x2 + 2.5}]
+    set drain_y1 [expr {$sd_y2 - 0.1 - $strap}]
+    set drain_y2 [expr {$sd_y2 - 0.1}]
+    set source_y1 [expr {$sd_y1 + 0.1}]
+    set source_y2 [expr {$sd_y1 + 0.1 + $strap}]
+    rect m2 $strap_x1 $drain_y1 $exit_x $drain_y2
+    rect m2 $strap_x1 $source_y1 $exit_x $source_y2
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        if {$k % 2} {
+            set y1 $drain_y1
+            set y2 $drain_y2
+        } else {
+            set y1 $source_y1
+            set y2 $source_y2
+        }
+        rect m1 [expr {$x - 0.185}] $y1 [expr {$x + 0.185}] $y2
+        for {set y [expr {$y1 + 0.18}]} {$y <= $y2 - 0.18 + 1e-6} {set y [expr {$y + 0.5}]} {
+            stack $x $y m1 m2
+        }
+    }
+
+    # p-well tie: outermost sources to the guard ring on li
+    set last [expr {$x0 + $nf * $pitch}]
+    rect li [expr {$ring_x1 + 0.085}] -0.3 [expr {$x0 + 0.085}] 0.3
+    rect li [expr {$last - 0.085}] -0.3 [expr {$ring_x2 - 0.085}] 0.3
+
+    # deep n-well and its n-well ring, inner edge on the p-well
+    set dnw_x1 [expr {$pw_x1 - 1.03}]
+    set dnw_y1 [expr {$pw_y1 - 1.03}]
+    set dnw_x2 [expr {$pw_x2 + 1.03}]
+    set dnw_y2 [expr {$pw_y2 + 1.03}]
+    um_box $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
+    sky130::deep_nwell_draw
+
+    # n-well ring to the drain strap on its right side
+    set tap_x [expr {$dnw_x2 + 0.03}]
+    rect m1 [expr {$tap_x - 0.185}] $drain_y1 [expr {$tap_x + 0.185}] $drain_y2
+    for {set y [expr {$drain_y1 + 0.18}]} {$y <= $drain_y2 - 0.18 + 1e-6} {set y [expr {$y + 0.5}]} {
+        stack $tap_x $y li m2
+    }
+
+    return [dict create \
+        gate [list $column_x1 $bottom_via $column_x2 $top_via] \
+        drain [list $strap_x1 $drain_y1 $exit_x $drain_y2] \
+        source [list $strap_x1 $source_y1 $exit_x $source_y2] \
+        pwell [list $pw_x1 $pw_y1 $pw_x2 $pw_y2] \
+        dnwell [list $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2] \
+        outer [list [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]]]
+}
+
+proc well_report {name geometry} {
+    foreach key {pwell dnwell} {
+        lassign [dict get $geometry $key] x1 y1 x2 y2
+        set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        set perim [expr {2 * (($x2 - $x1) + ($y2 - $y1))}]
+        puts [format "%s %s area %.2f um2 perimeter %.2f um" $name $key $area $perim]
+    }
+}
+
+# res_high_po_5p73 between two dummies in its own guard ring, in cell $name,
+# turned to run along x; dummy ends and the real ends named in ties go to the ring
+proc resistor {name w l x_left cy ties} {
+    set top [cellname list self]
+    set params [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
+        [list w $w l $l nx 3]]
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_5p73_draw $params
+    set half [expr {$w / 2.0 + 0.24}]
+    lassign [layer_bbox viali -$half 0 $half 100] pad_y1 pad_x1 pad_y2 pad_x2
+    lassign [layer_bbox viali $half 0 100 100] dummy_x1 - dummy_x2 -
+    lassign [layer_bbox pwell -100 -100 100 100] - - well_x well_y
+    load $top
+    set cx [expr {$x_left + $well_y}]
+
+    # a quarter turn maps each of these symmetric shapes by swapping x and y
+    um_box $cx $cy $cx $cy
+    getcell $name 90
+    lassign [lmap v [select bbox] {magic::i2u $v}] x1 y1 x2 y2
+    move e [expr {$cx - ($x1 + $x2) / 2.0}]um
+    move n [expr {$cy - ($y1 + $y2) / 2.0}]um
+    select clear
+
+    set pitch [expr {($dummy_x1 + $dummy_x2) / 2.0}]
+    set ring_end [expr {$well_y - 0.265}]
+    set ring_side [expr {$well_x - 0.265}]
+
+    # ends tied to the ring on li
+    set tied [list [list -1 $pitch] [list 1 $pitch] [list -1 -$pitch] [list 1 -$pitch]]
+    foreach side $ties {
+        lappend tied [list [expr {$side eq "left" ? -1 : 1}] 0]
+    }
+    foreach end $tied {
+        lassign $end sign offset
+        set y [expr {$cy + $offset}]
+        set inner [expr {$cx + $sign * ($pad_x2 - 0.3)}]
+        set outer [expr {$cx + $sign * $ring_end}]
+        rect li [expr {min($inner, $outer)}] [expr {$y - 0.5}] [expr {max($inner, $outer)}] [expr {$y + 0.5}]
+    }
+
+    return [dict create \
+        left [list [expr {$cx - $pad_x2}] [expr {$cy + $pad_y1}] [expr {$cx - $pad_x1}] [expr {$cy + $pad_y2}]] \
+        right [list [expr {$cx + $pad_x1}] [expr {$cy + $pad_y1}] [expr {$cx + $pad_x2}] [expr {$cy + $pad_y2}]] \
+        ring_bottom [expr {$cy - $ring_side}] \
+        extent [list [expr {$cx - $well_y}] [expr {$cy - $well_x}] [expr {$cx + $well_y}] [expr {$cy + $well_x}]]]
+}
+
+# sizes drawn against the schematic netlist, so that a size changed on one
+# side only stops the layout with its name rather than at lvs
+proc check_sizes {netlist expected} {
+    set file [open $netlist]
+    set text [regsub -all {\n\+} [read $file] " "]
+    close $file
+    foreach {device sizes} $expected {
+        set line [lsearch -inline -regexp [split $text "\n"] "(?i)^$device "]
+        if {$line eq ""} {
+            error "$device is not in $netlist"
+        }
+        foreach {key value} $sizes {
+            if {![regexp "(?i) $key=(\[0-9.eE+-\]+)" $line - found]} {
+                error "$device has no $key in $netlist"
+            }
+            if {abs($found - $value) > 1e-6 * abs($value)} {
+                error "$device $key is $found in $netlist and $value in the layout script"
+            }
+        }
+    }
+}
