@@ -54,8 +54,17 @@ proc pin {name layer x1 y1 x2 y2} {
 # deep n-well; the generator's guard ring is the p-well tie, and the gate column
 # runs on met3 so that the source strap on met2 reaches the leftmost source
 proc follower {w l nf strap} {
+    # sources carry met1 from the bottom of the fingers, drains only under the
+    # drain strap at the top, about 0.4 um apart, so that the two never face each
+    # other on met1. The generator's viadrn sets the even stripes, which are the
+    # sources here. The li run costs the drain a few ohms, which a follower does
+    # not feel, while the source keeps most of its metal because its resistance
+    # adds to 1/gm.
+    set finger [expr {double($w) / $nf}]
+    set drain_cover [expr {int(ceil(100.0 * ($strap + 0.3) / $finger))}]
+    set source_cover [expr {100 - $drain_cover - int(ceil(100.0 * 0.4 / $finger))}]
     set params [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] \
-        [list w [expr {double($w) / $nf}] l $l nf $nf guard 1]]
+        [list w $finger l $l nf $nf guard 1 viadrn +$source_cover viasrc -$drain_cover]]
     box values 0 0 0 0
     sky130::sky130_fd_pr__nfet_01v8_lvt_draw $params
 

@@ -15,15 +15,26 @@ set cl_fingers 9
 set res_width 5.73
 set r1_length 11
 set rl_length 4.5
-set out_strap 1.0
-set m1_strap 1.5
-set out_links 3
+set vdda_strap 1.0
+set rf_strap 0.6
+set m1_strap 1.0
+set r1_link 1.3
+set links 3
 set link_width 0.6
 set gap 1.0
+set stack_gap 0.0
 
 set here [file dirname [info script]]
 source [file join $here draw.tcl]
 set out [lindex $argv end]
+
+check_sizes [file normalize [file join $here .. build xschem hinlna_core.spice]] [list \
+    XM1 [list W $m1_width L $m1_length nf $m1_fingers] \
+    XM2 [list W $m2_width L $m2_length nf $m2_fingers] \
+    XMP [list W $mp_width L $mp_length nf $mp_fingers] \
+    XCL [list W $cl_width L $cl_length nf $cl_fingers] \
+    XR1 [list W $res_width L $r1_length] \
+    XRL [list W $res_width L $rl_length]]
 
 proc on_grid {v} {
     return [expr {round($v * 200.0) / 200.0}]
@@ -159,6 +170,19 @@ proc upper_strap {g height} {
     return [list [expr {max($y2 - $height, ([dict get $g stripe_y1] + [dict get $g stripe_y2]) / 2.0 + 0.15)}] $y2]
 }
 
+# percentage of a finger that a strap's met1 covers
+proc cover {height fingers width} {
+    return [expr {int(ceil(100.0 * ($height + 0.15) * $fingers / $width))}]
+}
+
+# m2 links of one width spread evenly between x1 and x2
+proc links {count width x1 x2 y1 y2} {
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x1 + $width / 2.0 + $k * ($x2 - $x1 - $width) / max(1, $count - 1)}]
+        paint_rect m2 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+    }
+}
+
 proc terminals {first last step} {
     set list {}
     for {set i $first} {$i <= $last} {incr i $step} {
@@ -218,12 +242,11 @@ proc place_resistor {r x y} {
 
 load hinlna_core
 
-# placement: M1 alone in the lower row; R1, M2 under MP, RL and CL above it
+# placement: M1 alone in the lower row; R1, M2 under MP, RL and CL directly above it
 set dummies [expr {$m1_fingers + 2}]
-set cover [expr {int(ceil(100.0 * ($m1_strap + 0.3) * $m1_fingers / $m1_width))}]
 set m1 [mos hinlna_core_m1 sky130_fd_pr__nfet_01v8_lvt [expr {$m1_width * $dummies / double($m1_fingers)}] \
-    $dummies $m1_length 0 0 [list viadrn -$cover]]
-set row [expr {[dict get $m1 y2] + $gap}]
+    $dummies $m1_length 0 0 [list viadrn -[cover $m1_strap $m1_fingers $m1_width]]]
+set row [expr {[dict get $m1 y2] + $stack_gap}]
 set r1 [place_resistor [resistor3 hinlna_core_r1 $res_width $r1_length] 0 $row]
 
 # out drains and the other terminals keep their met1 to opposite ends of the
@@ -231,24 +254,25 @@ set r1 [place_resistor [resistor3 hinlna_core_r1 $res_width $r1_length] 0 $row]
 # M1 does the same for x only: its sources keep full met1, because li over the
 # rest of a finger would add source resistance that a C-only extraction hides
 set column_x1 [expr {[dict get $r1 x2] + $gap}]
-set cover [expr {int(ceil(100.0 * ($out_strap + 0.3) * $m2_fingers / $m2_width))}]
-set m2_split [list viasrc -$cover viadrn +$cover]
-set cover [expr {int(ceil(100.0 * ($out_strap + 0.3) * $mp_fingers / $mp_width))}]
-set mp_split [list viasrc +$cover viadrn -$cover viagt 100]
-set column_width [expr {max([device_width sky130_fd_pr__nfet_01v8_lvt $m2_width $m2_fingers $m2_length $m2_split], \
-    [device_width sky130_fd_pr__pfet_01v8 $mp_width $mp_fingers $mp_length $mp_split])}]
+set m2_split [list viasrc -[cover $rf_strap $m2_fingers $m2_width] viadrn +[cover $rf_strap $m2_fingers $m2_width]]
+set mp_split [list viasrc +[cover $vdda_strap $mp_fingers $mp_width] viadrn -[cover $rf_strap $mp_fingers $mp_width] viagt 100]
+set m2_cell_width [device_width sky130_fd_pr__nfet_01v8_lvt $m2_width $m2_fingers $m2_length $m2_split]
+set column_width [expr {max($m2_cell_width, [device_width sky130_fd_pr__pfet_01v8 $mp_width $mp_fingers $mp_length $mp_split])}]
+set column_x2 [expr {$column_x1 + $column_width}]
+
+# M2 sits on M1 at the column's right side, next to RL
 set m2 [mos hinlna_core_m2 sky130_fd_pr__nfet_01v8_lvt $m2_width $m2_fingers $m2_length \
-    [centred $column_x1 $column_width sky130_fd_pr__nfet_01v8_lvt $m2_width $m2_fingers $m2_length $m2_split] $row $m2_split]
+    [expr {$column_x2 - $m2_cell_width}] $row $m2_split]
 set mp [mos hinlna_core_mp sky130_fd_pr__pfet_01v8 $mp_width $mp_fingers $mp_length \
     [centred $column_x1 $column_width sky130_fd_pr__pfet_01v8 $mp_width $mp_fingers $mp_length $mp_split] \
-    [expr {[dict get $m2 y2] + $gap}] $mp_split]
-set column_x2 [expr {$column_x1 + $column_width}]
-set out_y [expr {([dict get $m2 y2] + [dict get $mp y1]) / 2.0}]
+    [expr {[dict get $m2 y2] + $stack_gap}] $mp_split]
+lassign [upper_strap $m2 $rf_strap] d2_y1 d2_y2
+set out_y [expr {($d2_y1 + $d2_y2) / 2.0}]
 
-# RL's upper head level with out where the lower row allows
+# RL just above M2's drain strap, so that out enters its lower head from
+# below rather than along the dummy's tie to the ring
 set rl [resistor3 hinlna_core_rl $res_width $rl_length]
-lassign [dict get $rl head] - hy1 - hy2
-set rl_y [expr {max($row, $out_y - ($hy1 + $hy2) / 2.0 + [lindex [dict get $rl extent] 1])}]
+set rl_y [expr {max($row, $out_y + $link_width / 2.0 + 0.2)}]
 set rl [place_resistor $rl [expr {$column_x2 + $gap}] $rl_y]
 set cl [mos hinlna_core_cl sky130_fd_pr__nfet_01v8_lvt $cl_width $cl_fingers $cl_length \
     [expr {[dict get $rl x2] + $gap}] $row {topc 0 botc 1 viagt 100}]
@@ -268,18 +292,16 @@ set mid [expr {([dict get $m1 stripe_y1] + [dict get $m1 stripe_y2]) / 2.0}]
 paint_rect li [dict get $m1 ring_x1] [expr {$mid - 0.5}] [sx $m1 0] [expr {$mid + 0.5}]
 paint_rect li [sx $m1 $n] [expr {$mid - 0.5}] [dict get $m1 ring_x2] [expr {$mid + 0.5}]
 
-# rfin: upper bar from the left, lower bar passes under the left dummy's pad
-set link_x [dict get $m1 ring_x1]
-set track_y2 [expr {$by1 - 0.15}]
-set track_y1 [expr {$track_y2 - 0.26}]
-paint_rect m1 [expr {$link_x - 0.15}] $ty1 [expr {[gx $m1 [expr {$last_real - 1}]] + 0.145}] $ty2
+# rfin: a riser on met3 over the middle finger feeds both gate bars, so
+# that each half of a bar is driven from its inner end
+paint_rect m1 [expr {[gx $m1 1] - 0.145}] $ty1 [expr {[gx $m1 [expr {$last_real - 1}]] + 0.145}] $ty2
 paint_rect m1 [expr {[gx $m1 2] - 0.145}] $by1 [expr {[gx $m1 $last_real] + 0.145}] $by2
-paint_rect m1 [expr {[gx $m1 2] - 0.145}] $track_y1 [expr {[gx $m1 2] + 0.145}] $by2
-paint_rect m1 [expr {$link_x - 0.15}] $track_y1 [expr {[gx $m1 2] + 0.145}] $track_y2
-paint_rect m1 [expr {$link_x - 0.15}] $track_y1 [expr {$link_x + 0.15}] $ty2
-set rfin_y [expr {($mid + [dict get $m1 stripe_y2]) / 2.0}]
-stack $link_x $rfin_y m1 m3
-paint_rect m3 [expr {$link_x - 0.5}] [expr {$rfin_y - 0.5}] [expr {$link_x + 0.5}] [expr {$rfin_y + 0.5}]
+set rfin_x [sx $m1 [expr {$n / 2}]]
+set riser_y2 [expr {$ty1 + 0.185}]
+set riser_y1 [expr {$by2 - 0.185}]
+stack $rfin_x $riser_y2 m1 m3
+stack $rfin_x $riser_y1 m1 m3
+paint_rect m3 [expr {$rfin_x - 0.2}] $riser_y1 [expr {$rfin_x + 0.2}] $riser_y2
 
 # M1 sources and dummies on vss over the lower half, drains on x above
 lassign [lower_strap $m1 $m1_width] vss_y1 vss_y2
@@ -292,43 +314,40 @@ strap $m1 [terminals 2 $last_real 2] $x_y1 $x_y2
 
 # M2: sources on x below, drains on out above
 gate_bars $m2 [expr {[dict get $m2 ring_x1] - 0.15}]
-lassign [lower_strap $m2 $out_strap] s2_y1 s2_y2
-lassign [upper_strap $m2 $out_strap] d2_y1 d2_y2
+lassign [lower_strap $m2 $rf_strap] s2_y1 s2_y2
 set nf2 [dict get $m2 nf]
 strap $m2 [terminals 0 $nf2 2] $s2_y1 $s2_y2
 strap $m2 [terminals 1 $nf2 2] $d2_y1 $d2_y2
 
 # MP: drains on out below, sources on vdda above
 gate_bars $mp [expr {[dict get $mp ring_x1] - 0.15}]
-lassign [lower_strap $mp $out_strap] dp_y1 dp_y2
-lassign [upper_strap $mp $out_strap] sp_y1 sp_y2
+lassign [lower_strap $mp $rf_strap] dp_y1 dp_y2
+lassign [upper_strap $mp $vdda_strap] sp_y1 sp_y2
 set nfp [dict get $mp nf]
 strap $mp [terminals 1 $nfp 2] $dp_y1 $dp_y2
 strap $mp [terminals 0 $nfp 2] $sp_y1 $sp_y2
 
 # x: M1 drains up to M2 sources and to R1
-paint_rect m2 [expr {[sx $m2 0] - 0.16}] $x_y1 [expr {[sx $m2 $nf2] + 0.16}] $s2_y2
+links $links $link_width [expr {[sx $m2 0] - 0.16}] [expr {[sx $m2 $nf2] + 0.16}] $x_y1 $s2_y2
 lassign [dict get $r1 bottom] hx1 hy1 hx2 hy2
 set r1_x [expr {($hx1 + $hx2) / 2.0}]
-paint_rect m2 [expr {$r1_x - 1.0}] $x_y1 [expr {$r1_x + 1.0}] $hy2
-paint_rect via1 [expr {$r1_x - 0.8}] [expr {$hy1 + 0.3}] [expr {$r1_x + 0.8}] [expr {$hy2 - 0.3}]
+set half [expr {$r1_link / 2.0}]
+paint_rect m2 [expr {$r1_x - $half}] $x_y1 [expr {$r1_x + $half}] $hy2
+paint_rect via1 [expr {$r1_x - $half + 0.2}] [expr {$hy1 + 0.3}] [expr {$r1_x + $half - 0.2}] [expr {$hy2 - 0.3}]
 
-# out: M2 drains up to MP drains, then to RL
+# out: M2 drains up to MP drains, then along M2's drain strap to RL
 set link_x1 [expr {max([sx $m2 1], [sx $mp 1]) - 0.16}]
 set link_x2 [expr {min([sx $m2 [expr {$nf2 - 1 + $nf2 % 2}]], [sx $mp [expr {$nfp - 1 + $nfp % 2}]]) + 0.16}]
-for {set k 0} {$k < $out_links} {incr k} {
-    set lx [expr {$link_x1 + $link_width / 2.0 + $k * ($link_x2 - $link_x1 - $link_width) / max(1, $out_links - 1)}]
-    paint_rect m2 [expr {$lx - $link_width / 2.0}] $d2_y1 [expr {$lx + $link_width / 2.0}] $dp_y2
-}
-lassign [dict get $rl top] hx1 hy1 hx2 hy2
+links $links $link_width $link_x1 $link_x2 $d2_y1 $dp_y2
+lassign [dict get $rl bottom] hx1 hy1 hx2 hy2
 set rl_x [expr {($hx1 + $hx2) / 2.0}]
 set rl_head_y [expr {($hy1 + $hy2) / 2.0}]
 path m2 $link_width [list [expr {$link_x2 - $link_width / 2.0}] $out_y $rl_x $out_y $rl_x $rl_head_y]
 paint_rect m2 [expr {$rl_x - 0.5}] $hy1 [expr {$rl_x + 0.5}] $hy2
 paint_rect via1 [expr {$rl_x - 0.3}] [expr {$hy1 + 0.3}] [expr {$rl_x + 0.3}] [expr {$hy2 - 0.3}]
 
-# nl: RL's lower head to CL's gate bar
-lassign [dict get $rl bottom] hx1 hy1 hx2 hy2
+# nl: RL's upper head to CL's gate bar
+lassign [dict get $rl top] hx1 hy1 hx2 hy2
 set nl_y [expr {($hy1 + $hy2) / 2.0}]
 paint_rect m2 [expr {$rl_x - 0.5}] $hy1 [expr {$rl_x + 0.5}] $hy2
 paint_rect via1 [expr {$rl_x - 0.3}] [expr {$hy1 + 0.3}] [expr {$rl_x + 0.3}] [expr {$hy2 - 0.3}]
@@ -358,9 +377,11 @@ path m2 1.5 [list $rail_x1 [expr {$rail_y - 0.25}] $column_x [expr {$rail_y - 0.
 paint_rect m2 [expr {$r1_x - 1.0}] $hy1 [expr {$r1_x + 1.0}] $hy2
 paint_rect via1 [expr {$r1_x - 0.8}] [expr {$hy1 + 0.3}] [expr {$r1_x + 0.8}] [expr {$hy2 - 0.3}]
 
-# vss on met3: R1's and RL's dummies and CL join M1's sources
+# vss on met3: R1's and RL's dummies and CL join M1's sources. RL's dummy is
+# reached at its lower head, because nl leaves by the upper heads
 lassign [dict get $r1 left_dummy] xa ya
-lassign [dict get $rl right_dummy] xb yb
+lassign [dict get $rl right_dummy] xb -
+set yb $rl_head_y
 set xc [expr {([sx $cl 0] + [sx $cl [dict get $cl nf]]) / 2.0}]
 set yc [dict get $cl ring_y2]
 set xd [expr {([dict get $rl x2] + [dict get $cl x1]) / 2.0}]
@@ -375,13 +396,13 @@ path m3 1.0 [list $xb $ya $xb $yb]
 path m3 1.0 [list $xd $ya $xd $yd]
 
 # ports and inner nets
-pin rfin m3 [expr {$link_x - 0.5}] [expr {$rfin_y - 0.5}] [expr {$link_x + 0.5}] [expr {$rfin_y + 0.5}]
+pin rfin m3 [expr {$rfin_x - 0.2}] $riser_y1 [expr {$rfin_x + 0.2}] $riser_y2
 pin out m2 [expr {$link_x2 - $link_width}] $d2_y1 $link_x2 $dp_y2
 pin vbp m1 [expr {[dict get $mp ring_x1] - 0.15}] [dict get $mp stripe_y1] [expr {[dict get $mp ring_x1] + 0.15}] [dict get $mp stripe_y2]
 pin vcas m1 [expr {[dict get $m2 ring_x1] - 0.15}] [dict get $m2 stripe_y1] [expr {[dict get $m2 ring_x1] + 0.15}] [dict get $m2 stripe_y2]
 pin vdda m2 $rail_x1 [expr {$rail_y - 0.16}] $rail_x2 [expr {$rail_y + 0.5}]
 pin vss m2 [dict get $m1 x2] $vss_y1 [expr {[dict get $m1 x2] + 1.0}] $vss_y2
-um_box [expr {[sx $m2 0] - 0.16}] $x_y1 [expr {[sx $m2 $nf2] + 0.16}] $s2_y2
+um_box [expr {[sx $m2 0] - 0.16}] $s2_y1 [expr {[sx $m2 $nf2] + 0.16}] $s2_y2
 label x c m2
 um_box [expr {$bar_x - 0.3}] [expr {$nl_y - 0.3}] [expr {$bar_x + 0.3}] [expr {$nl_y + 0.3}]
 label nl c m2

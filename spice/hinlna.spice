@@ -14,11 +14,13 @@ xdnwfb vss vdda hinlna_ps2dn area=139.69 perim=48.82
 xdpwbuf rfout vdda hinlna_pw2dn area=45.94 perim=27.14
 xdnwbuf vss vdda hinlna_ps2dn area=78.13 perim=35.38
 
-* estimated wire loads between the blocks, main rf nets; fs and fbk are
-* wholly inside the drawn follower, so its extraction holds them
-cwrfin rfin vss 30f
-cwout out vss 20f
-cwrfout rfout vss 30f
+* wiring between the drawn blocks, never drawn itself: hinlna_fb and hinlna_buf sit
+* above the core's out end, so out takes about 40 um of met2, rfin 80 um of met3 and
+* rfout 30 um of met2 to the macro edge, near 0.1 fF/um with the vias; fs and fbk lie
+* wholly inside the drawn follower, whose extraction holds them
+cwrfin rfin vss 10f
+cwout out vss 6f
+cwrfout rfout vss 5f
 
 * estimated wire loads, bias and control nets
 cwvbp vbp vdda 10f
