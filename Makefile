@@ -52,8 +52,8 @@ plots: all
 	signoff sim signoff/hinlna.toml wake --corner tt --out build/plots/wake
 	$(PYTHON) doc/plots.py build/plots doc
 
-# the shortest bench of each block at the range crossings of benches/crossings.toml;
-# every run is attempted, then missing runs fail the target
+# the shortest bench of each block at the range crossings of benches/crossings.toml
+# every run is attempted before a missing one fails the target
 CROSSINGS := ff_hot_1v62 ss_cold_1v98 ss_rc_low ff_rc_high sf fs
 CROSSING_BENCHES := ac noise loop wake pd headroom
 
@@ -71,8 +71,8 @@ crossings: all
 		--table build/crossings/table.md || status=1; \
 	exit $$status
 
-# transistor two-tone and single-tone linearity at the corners of benches/linearity.toml,
-# outside ci; LINEARITY_CORNERS=tt runs one corner
+# transistor two-tone and single-tone runs at the corners of benches/linearity.toml, outside ci
+# (LINEARITY_CORNERS=tt runs one corner, about 5 minutes each on the extracted blocks)
 LINEARITY_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 linearity twotone: all

@@ -1,4 +1,5 @@
 import argparse
+import sys
 
 import numpy as np
 
@@ -25,12 +26,19 @@ def reentry(time, values, final, index):
     return time[index] + min(max(fraction, 0.0), 1.0) * (time[index + 1] - time[index])
 
 
+class Inactive(MeasError):
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 def settle(path, edge):
     raw = read(path)
     time = raw.axis("time")
     supply = raw.real("v(vdd)")
     current = -raw.real("i(vsup)")
     rfout = raw.real("v(rfout)")
+    end = time[-1]
 
     # ngspice ends the run on a short step whose supply current is off by up
     # to a few percent on this macro, so the last sample is left out
@@ -49,21 +57,24 @@ def settle(path, edge):
     # guard against a macro that never turned on, which is flat from the first
     # sample and would otherwise read as settling at the edge
     if final_current < MINIMUM_CURRENT:
-        raise MeasError(
+        raise Inactive(
             f"{path}: supply current settles at {final_current * 1e3:.4g} mA, below "
-            f"{MINIMUM_CURRENT * 1e3:g} mA, so the macro is not active"
+            f"{MINIMUM_CURRENT * 1e3:g} mA, so the macro is not active",
+            end - edge,
         )
     if not RFOUT_RANGE[0] <= final_rfout <= RFOUT_RANGE[1]:
-        raise MeasError(
-            f"{path}: rfout settles at {final_rfout:.4g} V, outside {RFOUT_RANGE[0]:g} to {RFOUT_RANGE[1]:g} V"
+        raise Inactive(
+            f"{path}: rfout settles at {final_rfout:.4g} V, outside {RFOUT_RANGE[0]:g} to {RFOUT_RANGE[1]:g} V",
+            end - edge,
         )
     last = time >= tail
     for name, values, final in (("supply current", current, final_current), ("rfout", rfout, final_rfout)):
         spread = np.max(np.abs(values[last] - final))
         if spread > FLATNESS * abs(final):
-            raise MeasError(
+            raise Inactive(
                 f"{path}: {name} moves by {spread / abs(final) * 100:.3g}% of its final value over the "
-                f"last tenth of the record, more than {FLATNESS * 100:g}%"
+                f"last tenth of the record, more than {FLATNESS * 100:g}%",
+                end - edge,
             )
 
     after = time >= edge
@@ -90,7 +101,23 @@ def main(argv):
     parser.add_argument("--edge", type=float, required=True, metavar="SECONDS")
     arguments = parser.parse_args(argv)
 
-    duration, supply, current = settle(arguments.path, arguments.edge)
+    try:
+        duration, supply, current = settle(arguments.path, arguments.edge)
+    except Inactive as error:
+        if arguments.mode == "startup":
+            raise
+
+        # a wake that never settles still prints wake_us, as a lower bound, so
+        # that its row fails on the value and the power rows fail as missing.
+        # The bound fails the row only if the record runs past the limit.
+        print(
+            f"meas.settle: {error}; wake_us is a lower bound, the time from the edge "
+            "to the end of the record, and power_mw and current_ma are not printed",
+            file=sys.stderr,
+        )
+        report([("wake_us", error.bound * 1e6)])
+        return
+
     if arguments.mode == "startup":
         report([("settle_us", duration * 1e6)])
     else:

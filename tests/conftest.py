@@ -51,6 +51,22 @@ SUPPLY_RUNS = {
         rfout="dc 0",
         stop="10u",
     ),
+    "wake_coarse": dict(
+        supply="dc 1.8",
+        load="pwl(0 10u 1u 10u 1.2u 5m 4u 5m)",
+        rfout="pwl(0 0 1u 0 1.5u 0.6 1.9u 0.55 4u 0.55)",
+        stop="4u",
+        step="100n",
+        largest="100n",
+    ),
+    "startup_coarse": dict(
+        supply="pwl(0 0 1u 0 1.1u 1.8 5u 1.8)",
+        load="pwl(0 0 1u 0 1.5u 8m 2u 5m 5u 5m)",
+        rfout="pwl(0 0 1u 0 2.5u 0.45 5u 0.45)",
+        stop="5u",
+        step="100n",
+        largest="100n",
+    ),
 }
 
 
@@ -120,8 +136,12 @@ def refused(completed):
 def runs(tmp_path_factory):
     directory = tmp_path_factory.mktemp("runs")
     outputs = {}
-    for deck in ("ac_real.sp", "ac_complex.sp", "noise_pad.sp", "noise_source.sp", "noise_quiet_source.sp", "tone.sp", "loop.sp"):
+    decks = (
+        "ac_real.sp", "ac_complex.sp", "ac_trap.sp", "noise_pad.sp", "noise_source.sp", "noise_quiet_source.sp",
+        "tone.sp", "loop.sp", "twotone.sp", "linearity.sp",
+    )
+    for deck in decks:
         outputs[deck] = simulate(deck, directory)
     for name, values in SUPPLY_RUNS.items():
-        simulate("supply.sp", directory, name=name, **values)
+        simulate("supply.sp", directory, name=name, **{"step": "2n", "largest": "10n", **values})
     return directory, outputs

@@ -9,6 +9,8 @@ from meas.ac import BAND, CENTER, response
 SERIES_R = 30.0
 SERIES_L = 2e-9
 COUPLING_C = 10e-12
+TRAP_R = 20.0
+TRAP_L = 60e-9
 
 
 def complex_load(frequency):
@@ -75,3 +77,29 @@ def test_missing_port_trace_is_refused(runs):
 
 def test_usage_is_refused():
     assert "usage" in refused(measure("ac"))
+
+
+def trap_reflection_db(frequency, resonance):
+    omega = 2 * np.pi * frequency
+    capacitance = 1 / ((2 * np.pi * resonance) ** 2 * TRAP_L)
+    trap = TRAP_R + 1j * omega * TRAP_L + 1 / (1j * omega * capacitance)
+    impedance = 1 / (1 / 50 + 1 / trap)
+    return 20 * np.log10(np.abs((impedance - 50) / (impedance + 50)))
+
+
+@pytest.mark.parametrize(
+    "name, resonance, worst_at",
+    [("ac_trap_low.raw", 2.30e9, BAND[0]), ("ac_trap_inside.raw", 2.45e9, 2.45e9)],
+    ids=["low_edge", "inside"],
+)
+def test_worst_reflection_away_from_the_high_edge(runs, name, resonance, worst_at):
+    directory, _ = runs
+    band = np.linspace(*BAND, 8001)
+    expected = trap_reflection_db(band, resonance)
+
+    # the case only holds if the worst point is where it is meant to be
+    assert band[np.argmax(expected)] == pytest.approx(worst_at, abs=1e6)
+    assert expected.max() - expected[-1] > 0.5
+
+    result = figures(measure("ac", directory / name))
+    assert result["s11_db"] == pytest.approx(expected.max(), abs=0.01)

@@ -159,3 +159,35 @@ def test_mismatched_sweeps_are_refused(runs):
     directory, _ = runs
     stderr = refused(measure("loop", directory / "loop_v.raw", directory / "loop_i_mid.raw"))
     assert "same frequencies" in stderr
+
+
+def band_pass(frequency, order):
+    # order zeros at dc, poles at 1 mhz on them and 3 - order poles at 100 mhz
+    low = 1j * frequency / 1e6
+    return 10 * (low / (1 + low)) ** order / (1 + 1j * frequency / 1e8) ** (3 - order)
+
+
+def crossing_margins(gain):
+    grid = np.logspace(3, 11, 8001)
+    magnitude = np.abs(gain(grid))
+    found = []
+    for index in np.flatnonzero(np.diff(np.sign(magnitude - 1))):
+        crossing = brentq(lambda f: abs(gain(f)) - 1, grid[index], grid[index + 1], xtol=1e-3)
+        found.append(180 - abs(math.degrees(np.angle(gain(crossing)))))
+    return found
+
+
+@pytest.mark.parametrize("order, smaller", [(1, "last"), (2, "first")], ids=["smaller_last", "smaller_first"])
+def test_two_unity_crossings(order, smaller):
+    def gain(frequency):
+        return band_pass(frequency, order)
+
+    expected = crossing_margins(gain)
+    assert len(expected) == 2
+    assert (expected[0] < expected[1] - 20) == (smaller == "first")
+    assert (expected[1] < expected[0] - 20) == (smaller == "last")
+
+    frequency = np.logspace(3, 11, 801)
+    result = dict(margins(frequency, gain(frequency)))
+    assert result["unity_crossings"] == 2
+    assert result["phase_margin_deg"] == pytest.approx(min(expected), abs=0.5)

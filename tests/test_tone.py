@@ -59,3 +59,15 @@ def test_repeated_frequency_is_refused(runs):
     directory, _ = runs
     path = directory / "tone_2440.raw"
     assert "twice" in refused(measure("tone", f"2.44e9={path}", f"2440e6={path}"))
+
+
+@pytest.mark.parametrize(
+    "order",
+    [(2.40e9, 2.44e9, 2.48e9), (2.48e9, 2.44e9, 2.40e9), (2.44e9, 2.48e9, 2.40e9)],
+    ids=["lowest_last", "lowest_first", "lowest_inside"],
+)
+def test_lowest_gain_in_any_place(runs, order):
+    directory, _ = runs
+    result = figures(measure("tone", *[f"{frequency:g}={directory / TONES[frequency]}" for frequency in order]))
+    assert result["gain_min_db"] == pytest.approx(low_pass_db(2.48e9), abs=0.05)
+    assert result["gain_min_db"] < min(result["gain_2400_db"], result["gain_2440_db"]) - 0.1

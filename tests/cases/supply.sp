@@ -3,7 +3,7 @@ vsup vdd 0 $supply
 iload vdd 0 $load
 vrf rfout 0 $rfout
 .control
-tran 2n $stop 0 10n
+tran $step $stop 0 $largest
 write $name.raw v(vdd) i(vsup) v(rfout)
 .endc
 .end
