@@ -12,8 +12,8 @@ T {m2 over 40} 720 -130 0 0 0.3 0.3 {}
 T {40 times r1, so mp
 carries 3 mA less
 the r1 share} 320 -300 0 0 0.3 0.3 {}
-T {mp over 44 to offset
-its lower vsd} 720 -430 0 0 0.3 0.3 {}
+T {mp over 46, so m1 takes
+3.0 mA at tt} 720 -430 0 0 0.3 0.3 {}
 T {cascode gate} 1000 -780 0 0 0.4 0.4 {}
 T {about 10 uA into
 the cascode stack} 1220 -430 0 0 0.3 0.3 {}
@@ -21,11 +21,11 @@ T {two vgs set vcas, so the
 cascode node tracks one vgs} 1220 -130 0 0 0.3 0.3 {}
 T {second vgs of the stack} 1220 170 0 0 0.3 0.3 {}
 T {decoupling caps} 1520 -780 0 0 0.4 0.4 {}
-T {about 2 pF from
-vbp to vdda} 1680 -540 0 0 0.3 0.3 {}
+T {about 8 pF from vbp to vdda,
+shorts replica noise at 2.4 GHz} 1680 -540 0 0 0.3 0.3 {}
 T {about 2 pF on
 the sink gate} 1660 230 0 0 0.3 0.3 {}
-T {about 2 pF, cascode
+T {about 8 pF, cascode
 gate at ac ground} 2010 230 0 0 0.3 0.3 {}
 T {power-down switches} 2250 -780 0 0 0.4 0.4 {}
 T {takes the reference

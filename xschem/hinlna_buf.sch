@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {follower into 150 fF and 2 kOhm
-own p-well tied to source} 620 -220 0 0 0.3 0.3 {}
-T {0.7 mA sink, 1 mA with the load
-quieter than a mirror} 620 20 0 0 0.3 0.3 {}
+T {follower into 150 fF and 2 kOhm, 50 um
+for a light gate at out, own p-well
+tied to source} 620 -220 0 0 0.3 0.3 {}
+T {0.9 kOhm sink, 0.62 mA, 0.90 mA
+with the load, quieter than a mirror} 620 20 0 0 0.3 0.3 {}
 N -160 -320 0 -320 {lab=vdda}
 N 0 -320 420 -320 {lab=vdda}
 N 420 -320 420 -230 {lab=vdda}

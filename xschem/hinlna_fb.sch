@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {follower at 0.5 mA, 1/gm near 100 Ohm
+T {follower at 0.49 mA, 1/gm near 105 Ohm,
+120 um keeps out low at ss_cold,
 own p-well tied to source} 620 -220 0 0 0.3 0.3 {}
 T {1.3 kOhm sink, 0.5 mA at one vgs
 quieter than a mirror} 620 -40 0 0 0.3 0.3 {}
-T {200 Ohm feedback, sets the 50 Ohm
+T {150 Ohm feedback, sets the 50 Ohm
 match with the loop gain} 1420 60 0 0 0.3 0.3 {}
 N -160 -320 0 -320 {lab=vdda}
 N 0 -320 420 -320 {lab=vdda}

@@ -11,10 +11,10 @@ driver and one-shot} 620 -40 0 0 0.3 0.3 {}
 T {pd level to the
 bias switches} 1020 -40 0 0 0.3 0.3 {}
 T {header and driver} 1400 -560 0 0 0.4 0.4 {}
-T {4 pF of header
+T {12 pF of header
 gate in a few ns} 1520 -40 0 0 0.3 0.3 {}
-T {20 mV at 4.7 mA, ss_cold
-L=0.25 for 1 nA off at ff_hot} 2000 -270 0 0 0.3 0.3 {}
+T {6 mV at 3.9 mA at ss_cold,
+L = 0.25 for low leakage at ff_hot} 2000 -270 0 0 0.3 0.3 {}
 T {one-shot pulse} 2300 -560 0 0 0.4 0.4 {}
 T {about 140 kOhm} 2420 -280 0 0 0.3 0.3 {}
 T {pulse near 100 ns} 2340 150 0 0 0.3 0.3 {}
