@@ -4,6 +4,8 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
+.DEFAULT_GOAL := all
+
 KIT_DIODES := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
 
 netlists: $(NETLISTS) build/spice/hinlna_diodes.spice
@@ -32,7 +34,7 @@ build/venv/done: requirements.txt
 	build/venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-all: netlists venv
+all: netlists venv layout
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -15,38 +15,38 @@ The plan was reviewed before design work against the requirements, by working co
    * - R1
      - With only the PMOS current source at ``out`` the loop gain at 2.44 GHz is nearly imaginary, so S11 cannot reach -8 dB at tt.
      - high
-     - RL (300 Ohm res_high_po) in series with CL (a 3 pF MOS capacitor) at ``out`` sets the real part without DC current. RF is sized with 1/gm of the follower included.
-     - The s11 row at every corner and the loop rows. Met at tt. ss_hot is still open and listed in ``signoff/pending``.
+     - RL (330 Ohm res_high_po) in series with CL (a 3 pF LVT MOS capacitor) at ``out`` sets the real part without DC current. RF is sized with 1/gm of the follower included.
+     - The s11 row at every corner and the loop rows. Met at every corner with the core, follower and buffer extracted.
    * - R2
      - The gain chain misses 10 dB at ss_hot because M2 starves, R1's current falls and the buffer has body effect.
      - high
      - The replica holds M1 at 3 mA over corners. R1 takes about half of the core current, M2 keeps at least 1.3 mA, and MB sits in its own p-well tied to its source.
-     - The gain and tone rows at ss_hot, run first. Both are met at ss_hot in the schematic run.
+     - The gain and tone rows at ss_hot, run first. Both are met at ss_hot with the core, follower and buffer extracted.
    * - R3
      - The noise budget was summed in dB and left out the input factor, the follower and sink terms and the device temperature.
      - high
      - The budget is summed as a linear noise factor. The resistive pad test proves the NF measurement. The circuit still misses 5 dB at ss_hot, so the row stays open.
-     - The nf row at every corner, ss_hot first, and the pytest cases of a 3 dB and a 6 dB pad. Open at ss_hot, listed in ``signoff/pending``.
+     - The nf row at every corner, ss_hot first, and the pytest cases of a 3 dB and a 6 dB pad. Open at tt, ss_hot and ff_hot, listed in ``signoff/pending``.
    * - R4
      - A two-tone record of 243.5 cycles puts every tone half a bin off, so a true -10 dBm intercept reads near -24 dBm.
      - high
      - Tones at 2.430 and 2.450 GHz over whole 100 ns periods, and an FFT that refuses a tone off its bin.
-     - Not covered yet. The model and its two-tone bench are not built, which ``signoff/pending`` lists.
+     - meas/twotone.py and its pytest cases (a synthetic intercept within 0.5 dB with the tones either way round, a tone off its bin refused), run by ``make twotone`` on the transistors. The model and its two-tone bench are not built, which ``signoff/pending`` lists.
    * - R5
      - The follower's 0.5 mA sink cuts off near -22 dBm, so -30 dBm tests clip.
      - medium
      - The tone bench runs one tone per run at -40 dBm. The cubic fit uses -40 and -27 dBm. A transistor two-tone at ss_cold is a make target outside CI.
-     - The tone rows. The recorded two-tone run is not built yet.
+     - The tone rows, and ``make twotone`` at -36 dBm per tone at every corner, recorded in doc/linearity.rst.
    * - R6
      - A macro that never turns on is flat from the first sample, so wake and start-up read near zero and pass.
      - medium
      - ``meas.settle`` prints a figure only when the settled state is active (at least 3.5 mA, rfout between 0.3 and 0.8 V, last tenth flat within 1%).
-     - The pytest case of a run that never becomes active. The planted header fault is not built yet and is listed.
+     - The pytest cases of a run that never becomes active, and the planted fault tests/faults/header_stuck.patch, which the sign-off run catches on the wake row (1.9 us, a lower bound, at every corner).
    * - R7
      - Gain margin near 9 dB at ff_cold when M2 carries only 1 mA.
      - medium
      - M2 keeps at least 1.3 mA at every corner through the current split of R2.
-     - The loop_gain_margin row, run at ff_cold first. Met at every corner in the schematic run.
+     - The loop_gain_margin row, run at ff_cold first. Met at every corner with the core, follower and buffer extracted, though M2 carries 0.81 mA at ff_cold.
    * - R8
      - An IIP3 fit of rfout against rfin misses the follower's own distortion and the quadrature part of the cubic term, so the row can pass on an amplifier that misses -10 dBm.
      - high
