@@ -73,3 +73,24 @@ The junctions are carried one level up, in ``spice/hinlna.spice`` (``xdpwfb``, `
 These figures hold for MF at 120 um in 24 fingers and MB at 50 um in 10 fingers, and must be read again from ``make layout`` whenever a follower changes. The p-well is the area inside the n-well ring, and the deep n-well reaches 1.03 um beyond it on every side, under the ring.
 
 With the diodes one level up, Magic's linear overlap in the extracted netlist is counted a second time: about 11.2 fF at ``fs`` and 5.5 fF at ``rfout`` (0.12 fF/um2 over the p-well), and the deep n-well's share between ``vdda`` and ``vss``. This errs on the safe side, because extra capacitance at ``fs`` and ``rfout`` only lowers the loop gain, the match and the buffer's gain. The diodes are never deleted from the simulated netlist to pass lvs.
+
+Capacitance at the follower sources
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - pw2dn diode at tt
+     - wiring and overlap in the extracted block
+     - of which p-well overlap
+   * - ``fs``
+     - 36.4 fF
+     - 30.8 fF
+     - 11.2 fF
+   * - ``rfout``
+     - 19.6 fF
+     - 15.8 fF
+     - 5.5 fF
+
+The diode figures are ngspice's ``cd`` of ``xdpwfb`` and ``xdpwbuf`` at the operating point at tt, with every block on its schematic. The wiring figures are the sums of the capacitors on each net in build/extracted/hinlna_fb.spice and hinlna_buf.spice from ``signoff extract``. The schematics hold no wiring on either net, so the extracted blocks add the whole of the third column. The first schematic had taken the wells at 600 and 800 um2, which gave about 186 fF and 241 fF of junction at these nets.
