@@ -226,3 +226,27 @@ proc check_sizes {netlist expected} {
         }
     }
 }
+
+# source strap on met2 from the follower onto a resistor's left terminal
+proc source_to_resistor {source resistor} {
+    lassign $source sx1 sy1 sx2 sy2
+    lassign [dict get $resistor left] px1 py1 px2 py2
+    set via_x [expr {($px1 + $px2) / 2.0}]
+    rect m2 $sx2 $sy1 [expr {$via_x + 0.5}] $sy2
+    for {set y [expr {$sy1 + 0.18}]} {$y <= $sy2 - 0.18 + 1e-6} {set y [expr {$y + 0.5}]} {
+        stack $via_x $y m1 m2
+    }
+}
+
+# vss rail on met1 along the lower side of the resistor rings, tapped at both ends
+# and the middle; returns its left end and height for the pin
+proc vss_rail {first last} {
+    set rail_y [dict get $first ring_bottom]
+    set rail_x1 [expr {[lindex [dict get $first extent] 0] + 0.5}]
+    set rail_x2 [expr {[lindex [dict get $last extent] 2] - 0.5}]
+    rect m1 $rail_x1 [expr {$rail_y - 0.185}] $rail_x2 [expr {$rail_y + 0.185}]
+    foreach x [list $rail_x1 [expr {($rail_x1 + $rail_x2) / 2.0}] $rail_x2] {
+        stack $x $rail_y li m1
+    }
+    return [list $rail_x1 $rail_y]
+}

@@ -27,21 +27,10 @@ set cy [expr {($sy1 + $sy2) / 2.0}]
 set rsb [resistor hinlna_buf_rsb $rsb_width $rsb_length [expr {$ox2 + $gap}] $cy right]
 
 # rfout: source strap onto the left end of RSB
-lassign [dict get $rsb left] px1 py1 px2 py2
-set via_x [expr {($px1 + $px2) / 2.0}]
-rect m2 $sx2 $sy1 [expr {$via_x + 0.5}] $sy2
-for {set y [expr {$sy1 + 0.18}]} {$y <= $sy2 - 0.18 + 1e-6} {set y [expr {$y + 0.5}]} {
-    stack $via_x $y m1 m2
-}
+source_to_resistor [dict get $mb source] $rsb
 
 # vss: rail on the ring's lower side
-set rail_y [dict get $rsb ring_bottom]
-set rail_x1 [expr {[lindex [dict get $rsb extent] 0] + 0.5}]
-set rail_x2 [expr {[lindex [dict get $rsb extent] 2] - 0.5}]
-rect m1 $rail_x1 [expr {$rail_y - 0.185}] $rail_x2 [expr {$rail_y + 0.185}]
-foreach x [list $rail_x1 [expr {($rail_x1 + $rail_x2) / 2.0}] $rail_x2] {
-    stack $x $rail_y li m1
-}
+lassign [vss_rail $rsb $rsb] rail_x1 rail_y
 
 # ports
 lassign [dict get $mb gate] gx1 gy1 gx2 gy2

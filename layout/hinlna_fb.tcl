@@ -31,21 +31,10 @@ set rs [resistor hinlna_fb_rs $rs_width $rs_length [expr {$ox2 + $gap}] $cy righ
 set rf [resistor hinlna_fb_rf $rf_width $rf_length [expr {[lindex [dict get $rs extent] 2] + $gap}] $cy {}]
 
 # fs: source strap onto the left end of RS
-lassign [dict get $rs left] px1 py1 px2 py2
-set via_x [expr {($px1 + $px2) / 2.0}]
-rect m2 $sx2 $sy1 [expr {$via_x + 0.5}] $sy2
-for {set y [expr {$sy1 + 0.18}]} {$y <= $sy2 - 0.18 + 1e-6} {set y [expr {$y + 0.5}]} {
-    stack $via_x $y m1 m2
-}
+source_to_resistor [dict get $mf source] $rs
 
 # vss: rail under both rings
-set rail_y [dict get $rs ring_bottom]
-set rail_x1 [expr {[lindex [dict get $rs extent] 0] + 0.5}]
-set rail_x2 [expr {[lindex [dict get $rf extent] 2] - 0.5}]
-rect m1 $rail_x1 [expr {$rail_y - 0.185}] $rail_x2 [expr {$rail_y + 0.185}]
-foreach x [list $rail_x1 [expr {($rail_x1 + $rail_x2) / 2.0}] $rail_x2] {
-    stack $x $rail_y li m1
-}
+lassign [vss_rail $rs $rf] rail_x1 rail_y
 
 # rfin on met3 at the right end of RF
 lassign [dict get $rf right] qx1 qy1 qx2 qy2
