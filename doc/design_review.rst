@@ -80,8 +80,8 @@ The plan was reviewed before design work against the requirements, by working co
    * - R14
      - The followers set an input intercept near -18.5 dBm, against the -10 dBm row that the model must meet.
      - high
-     - No fix within the budgeted follower and buffer currents. Three recorded attempts and a current sweep are in doc/linearity.rst.
-     - ``make linearity`` and ``make twotone``, recorded in doc/linearity.rst. The model's iip3 row is open and listed.
+     - No fix within the budgeted follower and buffer currents and MP's headroom. MF sets the intercept (-8.9 dBm with MF linear, -7.4 dBm for the core alone). Three recorded attempts and a current sweep are in doc/linearity.rst; the best, -10.26 dBm at tt, takes MF to 0.98 mA and MP's margin at ss_cold to 0.033 V.
+     - ``make linearity`` and ``make twotone`` at every corner, recorded in doc/linearity.rst (-13.49 to -17.06 dBm on the extracted blocks). The model's iip3 row is open and listed.
    * - R15
      - Claims that the circuit did not hold: M2's current at ff_cold, M1's current over corners, the buffer's 1.028 mA, vbp pushed 0.37 V below vss at power-down, and nfet_01v8 MOS capacitors.
      - medium

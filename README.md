@@ -39,7 +39,7 @@ hinlna_core, hinlna_fb and hinlna_buf are drawn, and every bench of the macro ru
 | IIP3, model (dBm) | at least -10 | not built | | | | | | no |
 | model gain error (dB) | at most 0.5 | not built | | | | | | no |
 
-The stretch rows are S11 of -10 dB or better (missed at ss_hot, -9.66 dB) and IIP3 of -6 dBm or better (not measured). The planted faults are caught: the header driver stuck off fails the wake row (1.9 us, a lower bound), and a follower's p-well left untied from its source fails the LVS of hinlna_fb. On the transistors the two-tone intercept is about -15.5 dBm at tt (doc/linearity.rst), and the range crossings are in doc/crossings.rst.
+The stretch rows are S11 of -10 dB or better (missed at ss_hot, -9.66 dB) and IIP3 of -6 dBm or better (not measured). The planted faults are caught: the header driver stuck off fails the wake row (1.9 us, a lower bound), and a follower's p-well left untied from its source fails the LVS of hinlna_fb. On the extracted transistors the two-tone intercept is -15.33 dBm at tt and -17.06 dBm at ss_cold (`make twotone`, doc/linearity.rst), and the range crossings are in doc/crossings.rst.
 
 | drawn block | area (um2) | configuration |
 |---|---|---|
