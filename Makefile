@@ -43,7 +43,7 @@ main: all
 	signoff sim signoff/hinlna.toml tone --corner tt
 	signoff sim signoff/hinlna.toml ac --corner tt
 
-signoff: all layout
+signoff: all
 	set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run $$config; done
 
 check: test signoff

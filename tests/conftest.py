@@ -51,14 +51,6 @@ SUPPLY_RUNS = {
         rfout="dc 0",
         stop="10u",
     ),
-    "wake_coarse": dict(
-        supply="dc 1.8",
-        load="pwl(0 10u 1u 10u 1.2u 5m 4u 5m)",
-        rfout="pwl(0 0 1u 0 1.5u 0.6 1.9u 0.55 4u 0.55)",
-        stop="4u",
-        step="100n",
-        largest="100n",
-    ),
     "startup_coarse": dict(
         supply="pwl(0 0 1u 0 1.1u 1.8 5u 1.8)",
         load="pwl(0 0 1u 0 1.5u 8m 2u 5m 5u 5m)",
@@ -68,6 +60,8 @@ SUPPLY_RUNS = {
         largest="100n",
     ),
 }
+
+SUPPLY_RUNS["wake_coarse"] = dict(SUPPLY_RUNS["wake"], step="100n", largest="100n")
 
 
 def simulate(deck, directory, **values):
