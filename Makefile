@@ -26,6 +26,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 		--tcl 'set top_is_subckt 1; set undo_type memory' $<
 	grep -qi '^\.subckt $*' $@
 
+model: build/model/hinlna.osdi
+
+build/model/hinlna.osdi: model/hinlna.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 venv: build/venv/done
 
 build/venv/done: requirements.txt
@@ -34,7 +40,7 @@ build/venv/done: requirements.txt
 	build/venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-all: netlists venv layout
+all: netlists venv layout model
 
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -48,11 +54,27 @@ signoff: all
 
 check: test signoff
 
+# doc/results.rst, the table in README.md and doc/model.rst, from the last sign-off run of hinlna
+results: venv
+	$(PYTHON) -m meas.table build/signoff/hinlna/spec/values.csv --config signoff/hinlna.toml \
+		--rst doc/results.rst --readme README.md
+	$(PYTHON) -m meas.agreement build/signoff/hinlna/spec/model --config signoff/hinlna.toml --rst doc/model.rst
+
 # doc/ac_tt.png and doc/wake_tt.png are made here from the tt runs
 plots: all
 	signoff sim signoff/hinlna.toml ac --corner tt --out build/plots/ac
 	signoff sim signoff/hinlna.toml wake --corner tt --out build/plots/wake
 	$(PYTHON) doc/plots.py build/plots doc
+
+# doc/linearity_tt.png from the tt run of make linearity, which must be run first
+# (make linearity LINEARITY_CORNERS=tt is enough); this target simulates nothing
+LINEARITY_RUN := build/linearity/tt/linearity/spec/linearity/tt
+
+plot-linearity: venv $(LINEARITY_RUN)/linearity_m60.raw $(LINEARITY_RUN)/linearity_m30.raw
+	$(PYTHON) doc/plots.py --linearity $(LINEARITY_RUN) doc/linearity_tt.png
+
+$(LINEARITY_RUN)/%.raw:
+	@echo "$@ is missing: run make linearity LINEARITY_CORNERS=tt first"; exit 1
 
 # the shortest bench of each block at the range crossings of benches/crossings.toml
 # every run is attempted before a missing one fails the target
@@ -117,4 +139,4 @@ layout-png: layout
 clean:
 	rm -rf build
 
-.PHONY: netlists venv all test main signoff check plots crossings linearity twotone layout layout-png clean
+.PHONY: netlists model venv all test main signoff check results plots plot-linearity crossings linearity twotone layout layout-png clean

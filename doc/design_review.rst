@@ -31,12 +31,12 @@ The plan was reviewed before design work against the requirements, by working co
      - A two-tone record of 243.5 cycles puts every tone half a bin off, so a true -10 dBm intercept reads near -24 dBm.
      - high
      - Tones at 2.430 and 2.450 GHz over whole 100 ns periods, and an FFT that refuses a tone off its bin.
-     - meas/twotone.py and its pytest cases (a synthetic intercept within 0.5 dB with the tones either way round, a tone off its bin refused), run by ``make twotone`` on the transistors. The model and its two-tone bench are not built, which ``signoff/pending`` lists.
+     - meas/twotone.py and its pytest cases (a synthetic intercept within 0.5 dB with the tones either way round, a tone off its bin refused), run by ``make twotone`` on the transistors and by the ``model`` bench on the fitted model at every corner of the sign-off run. Mutations of a factor of 2, a swapped sign and swapped tones each fail a case.
    * - R5
      - The follower's 0.5 mA sink cuts off near -22 dBm, so -30 dBm tests clip.
      - medium
-     - The tone bench runs one tone per run at -40 dBm. The cubic fit uses -40 and -27 dBm. A transistor two-tone at ss_cold is a make target outside CI.
-     - The tone rows, and ``make twotone`` at -36 dBm per tone at every corner, recorded in doc/linearity.rst.
+     - The tone bench runs one tone per run at -40 dBm. The cubic fit uses -40 and -33 dBm (revised by R20 from -27 dBm), and the model bench fails if the peak input current at the fit level exceeds 0.2 mA. A transistor two-tone at ss_cold is a make target outside CI.
+     - The tone rows, the ``model`` bench (at most 157 uA at ff_cold), and ``make twotone`` at -36 dBm per tone at every corner, recorded in doc/linearity.rst.
    * - R6
      - A macro that never turns on is flat from the first sample, so wake and start-up read near zero and pass.
      - medium
@@ -50,8 +50,8 @@ The plan was reviewed before design work against the requirements, by working co
    * - R8
      - An IIP3 fit of rfout against rfin misses the follower's own distortion and the quadrature part of the cubic term, so the row can pass on an amplifier that misses -10 dBm.
      - high
-     - The model's cubic term will be fitted from the complex change of rfout against the source EMF, with a test of follower-only distortion.
-     - Not built yet. The rule is in the model's entry in ``signoff/pending``.
+     - The model's cubic term is fitted from the complex change of rfout against the source EMF, in magnitude and angle, and the model carries the angle through a quadrature copy of its input.
+     - tests/test_model.py, whose shunt feedback loop has its only distortion in the follower: the fit returns the built intercept within 0.1 dB and its angle, and a linear loop gives no cubic term. The ``model`` bench's two-tone agrees with ``make twotone`` on the transistors within 0.3 dB at every corner.
    * - R9
      - The noise budget takes MP at about 5 mS and leaves out the buffer, while MP near 17 mS and MB give NF near 5.2 dB at ss_hot.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before design work against the requirements, by working co
      - The followers set an input intercept near -18.5 dBm, against the -10 dBm row that the model must meet.
      - high
      - No fix within the budgeted follower and buffer currents and MP's headroom. MF sets the intercept (-8.9 dBm with MF linear, -7.4 dBm for the core alone). Three recorded attempts and a current sweep are in doc/linearity.rst; the best, -10.26 dBm at tt, takes MF to 0.98 mA and MP's margin at ss_cold to 0.033 V.
-     - ``make linearity`` and ``make twotone`` at every corner, recorded in doc/linearity.rst (-13.49 to -17.06 dBm on the extracted blocks). The model's iip3 row is open and listed.
+     - ``make linearity`` and ``make twotone`` at every corner, recorded in doc/linearity.rst (-13.49 to -17.06 dBm on the extracted blocks), and the model's iip3 row (-13.37 to -17.02 dBm), open and listed in ``signoff/pending`` with its attempts.
    * - R15
      - Claims that the circuit did not hold: M2's current at ff_cold, M1's current over corners, the buffer's 1.028 mA, vbp pushed 0.37 V below vss at power-down, and nfet_01v8 MOS capacitors.
      - medium
@@ -111,7 +111,7 @@ The plan was reviewed before design work against the requirements, by working co
      - The cubic-fit levels collided with the follower's cut-off, and -40 dBm implies nothing about a -10 dBm intercept.
      - medium
      - Levels are chosen by the followers' current swing (at most half of their bias), against a low-level run on the same time grid, with a linear circuit proving the floor.
-     - ``make linearity`` and ``make twotone``, and the pytest case of a linear circuit whose compression reads zero within the floor.
+     - ``make linearity`` and ``make twotone``, the ``model`` bench's check of the input current at its fit level, and the pytest cases of a linear circuit and a linear loop whose change reads zero within the floor.
    * - R21
      - Dropping the drawn blocks' wire loads would remove routing between blocks that no extraction holds.
      - medium

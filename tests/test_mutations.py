@@ -24,6 +24,41 @@ MUTATIONS = {
         "test_settle.py",
         ["test_band_crossed_between_samples[falling]", "test_band_crossed_between_samples[rising]"],
     ),
+    "table_best_corner": (
+        "test_table.py",
+        [
+            "test_worst_corner[min_first_rising]", "test_worst_corner[min_last_falling]",
+            "test_worst_corner[min_inside_rising]", "test_worst_corner[max_first_falling]",
+            "test_worst_corner[max_last_rising]", "test_worst_corner[max_inside_falling]",
+            "test_met[min_missed]", "test_met[max_missed]", "test_met[stretch_missed]", "test_worst_sample",
+        ],
+    ),
+    "twotone_half_product": (
+        "test_twotone.py",
+        [
+            "test_known_cubic", "test_lower_intercept_of_unequal_sides[twotone_spur_low.raw]",
+            "test_lower_intercept_of_unequal_sides[twotone_spur_high.raw]", "test_tones_of_unequal_gain",
+        ],
+    ),
+    "twotone_im3_sign": ("test_twotone.py", ["test_tones_of_unequal_gain"]),
+    "twotone_swapped_tones": ("test_twotone.py", ["test_tones_of_unequal_gain"]),
+    "model_double_spread": ("test_model.py", ["test_follower_in_the_loop_gives_its_intercept"]),
+    "model_change_sign": ("test_model.py", ["test_follower_in_the_loop_gives_its_intercept"]),
+    "model_swapped_levels": (
+        "test_model.py",
+        ["test_follower_in_the_loop_gives_its_intercept", "test_levels_given_the_wrong_way_round_are_refused"],
+    ),
+    "model_output_sign": (
+        "test_model_fit.py",
+        ["test_fitted_parameter[gain]", "test_fitted_parameter[pole_frequency]"],
+    ),
+    "agreement_swapped_corners": (
+        "test_agreement.py",
+        [
+            "test_parameters_land_under_their_corner_in_their_unit", "test_pole_frequency_in_gigahertz_to_four_figures",
+            "test_figures_land_under_their_corner", "test_corners_follow_the_configuration",
+        ],
+    ),
 }
 
 

@@ -1,0 +1,28 @@
+hinlna model fit: single tones at 2.44 ghz on the transistors, -40 and -33 dbm
+.include ${header}
+.include ${netlist}
+.include ${root}/spice/hinlna.spice
+.include ${root}/benches/port.spice
+.include ${root}/benches/load.spice
+
+* emf amplitude 2 sqrt(2 * 50 ohm * p): 6.325 mv is -40 dbm, 14.159 mv -33 dbm
+.param emf=6.325m
+vsup vdd 0 {vdd}
+xdut rfin rfout en ibias vdd 0 hinlna
+vsrc src 0 dc 0 sin(0 {emf} 2.44g)
+ven drive 0 {vdd}
+ren drive en 1k
+
+* gear at a fixed 1 ps step; the large trtol keeps truncation-error control
+* from moving the steps, so both levels share one time grid
+.option method=gear trtol=1e6
+
+.control
+tran 0.5p 35n 0 1p
+write tone_m40.raw v(src) v(port) v(rfin) v(rfout)
+alterparam emf=14.159m
+reset
+tran 0.5p 35n 0 1p
+write tone_m33.raw v(src) v(port) v(rfin) v(rfout)
+.endc
+.end
