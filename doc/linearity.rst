@@ -3,7 +3,7 @@ Linearity on the transistors
 
 The input intercept of hinlna on the transistors is set by its two source followers. The input current of the matched amplifier flows through RF into the feedback follower MF (nfet_01v8_lvt, 120 um, 0.49 mA at tt on the 1.3 kOhm res_high_po sink RS), and the buffer MB (50 um, 0.90 mA at tt on the 0.9 kOhm sink RSB) drives the mixer input, whose 2 kOhm takes 0.28 mA of that current. With both followers replaced by linear stand-ins, the core alone would give -7.4 dBm at tt on the schematic.
 
-The specification's IIP3 row (at least -10 dBm at 2.44 GHz, from a two-tone run) is judged on the Verilog-A model. The model is not built yet, so the row is unmet. On the transistors the row is missed at every corner. The drawn design gives -15.33 dBm at tt and ranges from -17.06 dBm (ss_cold) to -13.49 dBm (ff_hot) in ``make twotone`` on the extracted blocks. The best figure found on the transistors is -10.26 dBm at tt on the schematic (attempt 1 below), and that design takes the load MP out of its margin at ss_cold.
+The specification's IIP3 row (at least -10 dBm at 2.44 GHz, from a two-tone run) is judged on the Verilog-A model. The model, fitted at each corner from the extracted transistors by the ``model`` bench of the sign-off run, misses the row at every corner (-17.02 dBm at ss_cold to -13.37 dBm at ff_hot, doc/datasheet.rst), and so do the transistors. The drawn design gives -15.33 dBm at tt and ranges from -17.06 dBm (ss_cold) to -13.49 dBm (ff_hot) in ``make twotone`` on the extracted blocks. The best figure found on the transistors is -10.26 dBm at tt on the schematic (attempt 1 below), and that design takes the load MP out of its margin at ss_cold.
 
 Method
 ------

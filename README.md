@@ -28,8 +28,8 @@ hinlna_core, hinlna_fb and hinlna_buf are drawn, and every bench of the macro ru
 | S11, 2.40 to 2.48 GHz (dB) | at most -8 | -18.39 | -13.61 | -9.655 | -17.39 | -33.78 | -9.655 | ss_hot | extracted | yes |
 | S11, 2.40 to 2.48 GHz, stretch goal (dB) | at most -10 | -18.39 | -13.61 | -9.655 | -17.39 | -33.78 | -9.655 | ss_hot | extracted | no (stretch) |
 | NF at 2.44 GHz (dB) | at most 5 | 5.424 | 4.459 | 6.549 | 4.241 | 5.989 | 6.549 | ss_hot | extracted | no |
-| IIP3 at 2.44 GHz (dBm) | at least -10 |  |  |  |  |  |  |  |  | not measured |
-| IIP3 at 2.44 GHz, stretch goal (dBm) | at least -6 |  |  |  |  |  |  |  |  | not measured (stretch) |
+| IIP3 at 2.44 GHz (dBm) | at least -10 | -15.17 | -17.02 | -15.73 | -14.25 | -13.37 | -17.02 | ss_cold | model | no |
+| IIP3 at 2.44 GHz, stretch goal (dBm) | at least -6 | -15.17 | -17.02 | -15.73 | -14.25 | -13.37 | -17.02 | ss_cold | model | no (stretch) |
 | supply power, settled (mW) | at most 17 at tt | 8.101 |  |  |  |  | 8.101 | tt | extracted | yes |
 | power-down current (uA) | at most 2 | 0.0009478 | 2.210e-05 | 0.002174 | 0.0004530 | 0.2446 | 0.2446 | ff_hot | extracted | yes |
 | wake-up time (us) | at most 1 | 0.1577 | 0.1354 | 0.1822 | 0.1303 | 0.1711 | 0.1822 | ss_hot | extracted | yes |
@@ -38,7 +38,7 @@ hinlna_core, hinlna_fb and hinlna_buf are drawn, and every bench of the macro ru
 | loop phase margin (deg) | at least 45 | 104.0 | 97.77 | 114.7 | 99.37 | 116.7 | 97.77 | ss_cold | extracted | yes |
 | loop gain margin (dB) | at least 10 | 15.54 | 14.37 | 16.71 | 15.02 | 17.46 | 14.37 | ss_cold | extracted | yes |
 | start-up after the supply ramp (us) | at most 10 | 0.9661 | 0.9652 | 0.9741 | 0.9725 | 0.9684 | 0.9741 | ss_hot | extracted | yes |
-| model gain error at 2.44 GHz (dB) | at most 0.5 |  |  |  |  |  |  |  |  | not measured |
+| model gain error at 2.44 GHz (dB) | at most 0.5 | 0.01277 | 0.01559 | 0.004868 | 0.01562 | 0.008625 | 0.01562 | ff_cold | model | yes |
 | settled current, 1 and 10 ns steps (%) | at most 0.5 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | tt | extracted | yes |
 | settled current against the operating point (%) | at most 2 | 3.994e-07 | 8.623e-06 | 1.186e-05 | 1.671e-06 | 2.505e-05 | 2.505e-05 | ff_hot | extracted | yes |
 | MP's Vds above Vdsat (V) | at least 0.05 at ss_cold |  | 0.05926 |  |  |  | 0.05926 | ss_cold | extracted | yes |
