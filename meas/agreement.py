@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from meas.raw import MeasError, run
-from meas.table import configuration, significant
+from meas.table import configuration, list_table, significant
 
 CARD_TITLE = [".model", "hinlna_fitted", "hinlna"]
 CARD_LINE = re.compile(r"^\+ ([a-z_][a-z0-9_]*)=(\S+)$")
@@ -156,13 +156,6 @@ def agreement_table(corners, runs):
     for name, (label, unit) in FIGURES.items():
         rows.append([label, unit, *[significant(figures[name]) for figures, _ in runs]])
     return header, rows
-
-
-def list_table(title, header, rows):
-    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        text += [f"   * - {row[0]}"] + [f"     - {cell}".rstrip() for cell in row[1:]]
-    return text
 
 
 def restructured(corners, runs, directory, config, rst):
