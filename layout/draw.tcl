@@ -250,3 +250,210 @@ proc vss_rail {first last} {
     }
     return [list $rail_x1 $rail_y]
 }
+
+# generator devices in cells of their own, placed and strapped in the edit cell
+
+proc on_grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    rect $layer [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
+}
+
+# met1 to met2 cuts along a vertical stripe
+proc stripe_vias {x y1 y2} {
+    paint_rect m1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    paint_rect m2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    paint_rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.03}] [expr {$x + 0.13}] [expr {$y2 - 0.03}]
+}
+
+# a wire of one width through a list of points, turning at right angles
+proc path {layer width points} {
+    set h [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        paint_rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+proc bbox_um {} {
+    return [lmap v [select bbox] {magic::i2u $v}]
+}
+
+# a generator device in its own cell; returns the cell's bounding box
+proc draw_device {cell generator params} {
+    set top [cellname list self]
+    load $cell
+    box values 0 0 0 0
+    sky130::${generator}_draw $params
+    select top cell
+    set extent [bbox_um]
+    select clear
+    load $top
+    return $extent
+}
+
+# places a drawn cell with its bounding box at (x, y); returns the offset of its frame
+proc place_cell {cell extent x y} {
+    lassign $extent lx1 ly1
+    box values 0 0 0 0
+    getcell $cell
+    lassign [bbox_um] gx1 gy1
+    move e [on_grid [expr {$x - $gx1}]]um
+    move n [on_grid [expr {$y - $gy1}]]um
+    select clear
+    return [list [expr {$x - $lx1}] [expr {$y - $ly1}]]
+}
+
+# geometry of a generated transistor, read from its own cell and moved into the top cell
+proc mos {cell generator w nf l x y extra} {
+    set params [dict merge [sky130::${generator}_defaults] \
+        [list w [expr {double($w) / $nf}] l $l nf $nf guard 1] $extra]
+    set extent [draw_device $cell $generator $params]
+    lassign [place_cell $cell $extent $x $y] dx dy
+    lassign $extent lx1 ly1 lx2 ly2
+    set width [expr {$lx2 - $lx1}]
+    set height [expr {$ly2 - $ly1}]
+    set top [cellname list self]
+    load $cell
+    set contact [expr {[string match *pfet* $generator] ? "pdiffc" : "ndiffc"}]
+    lassign [layer_bbox $contact -100 -100 100 100] sx1 cy1 sx2 cy2
+    set pitch [expr {($sx2 - $sx1 - 0.17) / $nf}]
+    set x0 [expr {$sx1 + 0.085}]
+    set sy1 [expr {$cy1 - 0.06}]
+    set sy2 [expr {$cy2 + 0.06}]
+    lassign [layer_bbox li -100 -100 100 100] rx1 ry1 rx2 ry2
+    set g [dict create pitch $pitch nf $nf \
+        x0 [expr {$x0 + $dx}] stripe_y1 [expr {$sy1 + $dy}] stripe_y2 [expr {$sy2 + $dy}] \
+        ring_x1 [expr {$rx1 + 0.085 + $dx}] ring_x2 [expr {$rx2 - 0.085 + $dx}] \
+        ring_y1 [expr {$ry1 + 0.085 + $dy}] ring_y2 [expr {$ry2 - 0.085 + $dy}] \
+        x1 $x y1 $y x2 [expr {$x + $width}] y2 [expr {$y + $height}]]
+    foreach side {top bottom} y1 {0 -100} y2 {100 0} {
+        if {![catch {layer_bbox polycont -100 $y1 100 $y2} pads]} {
+            lassign $pads px1 py1 px2 py2
+            dict set g ${side}_pad [list [expr {$px1 - 0.06 + $dx}] [expr {$py1 - 0.03 + $dy}] \
+                [expr {$px2 + 0.06 + $dx}] [expr {$py2 + 0.03 + $dy}]]
+        }
+    }
+    load $top
+    return $g
+}
+
+# width of a transistor's cell, drawn once in a scratch cell
+proc device_width {generator w nf l extra} {
+    set params [dict merge [sky130::${generator}_defaults] \
+        [list w [expr {double($w) / $nf}] l $l nf $nf guard 1] $extra]
+    set top [cellname list self]
+    set scratch ${top}_scratch
+    lassign [draw_device $scratch $generator $params] x1 - x2 -
+    load $scratch
+    select top cell
+    delete
+    load $top
+    return [expr {$x2 - $x1}]
+}
+
+proc centred {x width generator w nf l extra} {
+    return [expr {$x + ($width - [device_width $generator $w $nf $l $extra]) / 2.0}]
+}
+
+proc sx {g i} {
+    return [expr {[dict get $g x0] + $i * [dict get $g pitch]}]
+}
+
+proc gx {g j} {
+    return [expr {[sx $g $j] + [dict get $g pitch] / 2.0}]
+}
+
+# m2 strap over the listed stripes, with cuts on each
+proc strap {g terminals y1 y2} {
+    foreach i $terminals {
+        stripe_vias [sx $g $i] $y1 $y2
+    }
+    paint_rect m2 [expr {[sx $g [lindex $terminals 0]] - 0.16}] $y1 \
+        [expr {[sx $g [lindex $terminals end]] + 0.16}] $y2
+}
+
+# strap heights inside the stripes
+proc lower_strap {g height} {
+    set y1 [expr {[dict get $g stripe_y1] + 0.1}]
+    return [list $y1 [expr {min($y1 + $height, ([dict get $g stripe_y1] + [dict get $g stripe_y2]) / 2.0 - 0.15)}]]
+}
+
+proc upper_strap {g height} {
+    set y2 [expr {[dict get $g stripe_y2] - 0.1}]
+    return [list [expr {max($y2 - $height, ([dict get $g stripe_y1] + [dict get $g stripe_y2]) / 2.0 + 0.15)}] $y2]
+}
+
+# percentage of a finger that a strap's met1 covers
+proc cover {height fingers width} {
+    return [expr {int(ceil(100.0 * ($height + 0.15) * $fingers / $width))}]
+}
+
+# m2 links of one width spread evenly between x1 and x2
+proc links {count width x1 x2 y1 y2} {
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x1 + $width / 2.0 + $k * ($x2 - $x1 - $width) / max(1, $count - 1)}]
+        paint_rect m2 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+    }
+}
+
+proc terminals {first last step} {
+    set list {}
+    for {set i $first} {$i <= $last} {incr i $step} {
+        lappend list $i
+    }
+    return $list
+}
+
+# gate bars: with interleaved contacts the even fingers have theirs below
+proc gate_bars {g x_left} {
+    set nf [dict get $g nf]
+    lassign [dict get $g top_pad] - ty1 - ty2
+    lassign [dict get $g bottom_pad] - by1 - by2
+    set last_top [expr {$nf % 2 ? $nf - 2 : $nf - 1}]
+    set last_bottom [expr {$nf % 2 ? $nf - 1 : $nf - 2}]
+    paint_rect m1 $x_left $ty1 [expr {[gx $g $last_top] + 0.145}] $ty2
+    paint_rect m1 $x_left $by1 [expr {[gx $g $last_bottom] + 0.145}] $by2
+    paint_rect m1 $x_left $by1 [expr {$x_left + 0.3}] $ty2
+}
+
+# resistor with a dummy on each side, drawn and measured in its own frame
+proc resistor3 {cell w l} {
+    set params [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
+        [list w $w l $l nx 3 guard 1 viagl 100 viagr 100]]
+    set extent [draw_device $cell sky130_fd_pr__res_high_po_5p73 $params]
+    set top [cellname list self]
+    load $cell
+    set half [expr {$w / 2.0}]
+    lassign [layer_bbox m1 -100 -100 100 100] ring_x1 - ring_x2 -
+    lassign [layer_bbox m1 -$half 0 $half 100] hx1 hy1 hx2 hy2
+    lassign [layer_bbox m1 $half 0 [expr {$ring_x2 - 0.6}] 100] - - dummy_x2 -
+    load $top
+    return [dict create cell $cell extent $extent pitch [expr {$dummy_x2 - $hx2}] \
+        ring [list $ring_x1 $ring_x2] head [list $hx1 $hy1 $hx2 $hy2]]
+}
+
+# places it, ties the dummy heads to the ring's side metal, returns the real heads
+proc place_resistor {r x y} {
+    lassign [place_cell [dict get $r cell] [dict get $r extent] $x $y] dx dy
+    lassign [dict get $r head] hx1 hy1 hx2 hy2
+    lassign [dict get $r ring] ring_x1 ring_x2
+    set pitch [dict get $r pitch]
+    foreach ring [list $ring_x1 $ring_x2] edge [list [expr {$hx1 - $pitch}] [expr {$hx2 + $pitch}]] {
+        foreach ya [list $hy1 [expr {-$hy2}]] yb [list $hy2 [expr {-$hy1}]] {
+            paint_rect m1 [expr {$edge + $dx}] [expr {$ya + $dy}] [expr {$ring + $dx}] [expr {$yb + $dy}]
+        }
+    }
+    lassign [dict get $r extent] lx1 ly1 lx2 ly2
+    set head_y [expr {($hy1 + $hy2) / 2.0 + $dy}]
+    return [dict create \
+        left_dummy [list [expr {($hx1 + $hx2) / 2.0 - $pitch + $dx}] $head_y] \
+        right_dummy [list [expr {($hx1 + $hx2) / 2.0 + $pitch + $dx}] $head_y] \
+        top [list [expr {$hx1 + $dx}] [expr {$hy1 + $dy}] [expr {$hx2 + $dx}] [expr {$hy2 + $dy}]] \
+        bottom [list [expr {$hx1 + $dx}] [expr {-$hy2 + $dy}] [expr {$hx2 + $dx}] [expr {-$hy1 + $dy}]] \
+        x1 $x y1 $y x2 [expr {$x + $lx2 - $lx1}] y2 [expr {$y + $ly2 - $ly1}]]
+}
