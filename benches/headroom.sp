@@ -18,7 +18,7 @@ vpsource psource 0 0
 
 .control
 op
-let source = v(xdut.xopen.vdda)
+let source = v(xdut.xopen.vddc)
 let gate = v(xdut.xopen.vbp)
 let drain = v(xdut.xopen.out)
 alter vpsource dc = source

@@ -12,7 +12,7 @@ The feedback path is the LVT source follower MF, driven from ``out``, with the r
 
 A second follower MB, in its own isolated p-well in the same way, buffers ``out`` into the mixer input at ``rfout`` and keeps the mixer's load off the loop. Both followers sink their current into res_high_po resistors.
 
-The bias block mirrors the 10 uA reference into a replica of M1, M2, R1 and MP and sets the gates of MP (``vbp``) and M2 (``vcas``). The replica holds M1 at 3.0 mA at tt. Both bias lines are decoupled by 8 pF MOS capacitors.
+The bias block mirrors the 10 uA reference into a replica of M1, M2, R1 and MP and sets the gates of MP (``vbp``) and M2 (``vcas``). The mirror MND to M1R is drawn from 1 um unit fingers, 2 against 18 with a common centroid, and the replica resistor R1R from ten units equal to the four that make R1, so both ratios rest on unit elements. The ratio of MP to the replica diode MPD spans two cells and is not matched in layout. The replica holds M1 at 3.15 mA at tt and at 2.36 to 4.32 mA over the corners (current split below). MOS capacitors of 160 um at L = 4 um decouple both bias lines, which gives 2.3 pF on ``vbp`` (a pfet_01v8 near its threshold) and 4.9 pF on ``vcas`` at the tt operating point.
 
 The enable block buffers ``en`` and drives the header MH, which connects ``vdd`` to the internal rail ``vdda`` (decoupled by 7 pF). With ``en`` low the header is off, ``vbp`` is held at ``vdda`` and ``vcas`` at ``vss``, and the reference current flows to ``vss`` through a switch and is not counted in the supply current. On a rising ``en`` an RC one-shot of about 100 ns turns on fast-charge switches that pull ``ibias`` and ``vcas`` up and ``vbp`` down near their final values, after which the bias and the loop settle on their own. Wake-up is the time from the ``en`` edge until the supply current and the DC level of ``rfout`` are both within 2% of their final values. A wake-up or start-up figure is printed only if the settled state is the active one (supply current at least 3.5 mA, ``rfout`` between 0.3 and 0.8 V, the last tenth of the record flat within 1%). With ``en`` tied to ``vdd`` during a supply ramp the one-shot sees no edge, and start-up relies on the reference current alone.
 
@@ -36,7 +36,7 @@ The enable block buffers ``en`` and drives the header MH, which connects ``vdd``
      - contents
      - view
    * - hinlna_core
-     - M1 LVT common source (480 um in 96 fingers with dummies), M2 LVT cascode (100 um), R1 boost resistor (0.7 kOhm), MP PMOS load (200 um at L = 0.15 um), RL (330 Ohm) and CL (3 pF LVT MOS capacitor) at ``out``
+     - M1 LVT common source (480 um in 96 fingers with dummies, every finger contacted at both ends), M2 LVT cascode (100 um), R1 boost resistor (0.68 kOhm in four units), MP PMOS load (200 um at L = 0.15 um), RL (330 Ohm) and CL (3 pF LVT MOS capacitor) at ``out``
      - drawn
    * - hinlna_fb
      - MF LVT follower (120 um) in its own deep n-well and p-well with a guard ring, 1.3 kOhm sink, RF of 150 Ohm
@@ -45,13 +45,16 @@ The enable block buffers ``en`` and drives the header MH, which connects ``vdd``
      - MB LVT follower (50 um) in its own deep n-well and p-well with a guard ring, 0.9 kOhm sink
      - drawn
    * - hinlna_bias
-     - reference diode, replica of M1, M2, R1 and MP, cascode gate stack, 8 pF on ``vbp`` and on ``vcas``, power-down and fast-charge switches
-     - schematic
+     - reference diode, replica of M1, M2, R1 and MP on unit elements, cascode gate stack, decoupling of ``vbp`` and ``vcas``, power-down and fast-charge switches
+     - drawn
    * - hinlna_pdctl
-     - enable buffer, 4800 um header at L = 0.25 um, RC one-shot of about 100 ns, gate drivers, 7 pF on ``vdda``
-     - schematic
+     - enable buffer, 4800 um header at L = 0.25 um in four arrays of 120 fingers, RC one-shot of about 100 ns, gate drivers, 7 pF on ``vdda``
+     - drawn
+   * - hinlna_top
+     - the five cells placed and joined, pins on the macro edge, LEF abstract
+     - drawn
 
-The top level (spice/hinlna.spice) joins the five cells and adds the follower well junctions and the estimated wiring between the blocks.
+hinlna_top is the macro as drawn, and spice/hinlna_top.spice is its netlist, the five cells with ``fs`` and ``fbk`` joined and nothing else. spice/hinlna.spice wraps the same five cells for the benches and adds what the extracted cells cannot carry: the followers' well junctions sized from the drawn wells, M1's distributed gate resistance (2.4 Ohm), the resistance of the supply straps, and the capacitance of the wiring between the cells, taken from the extracted macro. It keeps ``fs`` and ``fbk`` apart so that the loop bench can break the loop there.
 
 Ports and operating conditions
 ------------------------------
@@ -149,6 +152,311 @@ Every bench holds the macro under the conditions below (benches/port.spice and b
      - 85
      - low
 
+Macro
+-----
+
+The macro is 194.50 um by 129.92 um, 25270 um2, the outline of the LEF abstract that Magic writes beside the GDS (``make layout``, build/layout/hinlna_top.lef). The enable block lies on the left with the header against the ``vdd`` pin. The core lies to its right at the height of the header's ``vdda`` strip, the bias block above the core turned over so that its pins face down, and the buffer (mirrored) and the follower below the core with their gates on either side of ``out``. The leaves are joined by explicit paths on met3 and met4, and the supplies run on met4 and met5.
+
+.. figure:: layout_top.png
+   :width: 600
+
+   hinlna_top, drawn by layout/hinlna_top.tcl (``make layout``, picture by ``make layout-png``).
+
+Pins
+~~~~
+
+Every pin is a labelled shape that reaches the macro's edge. The rectangles are those of the LEF abstract, in um from the lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - edge
+     - rectangle (um)
+     - use
+   * - rfin
+     - met3
+     - right
+     - 178.845 17.855 194.500 18.855
+     - signal, input
+   * - ibias
+     - met3
+     - right
+     - 132.540 62.460 194.500 62.760
+     - signal, input
+   * - rfout
+     - met3
+     - bottom
+     - 110.485 0.000 111.085 18.215
+     - signal, output
+   * - en
+     - met3
+     - bottom
+     - 13.285 0.000 13.785 13.760
+     - signal, input
+   * - vdd
+     - met4
+     - left
+     - 0.000 28.180 7.240 90.140
+     - power
+   * - vss
+     - met4
+     - bottom
+     - 87.420 0.000 187.500 1.320
+     - ground
+
+The abstract obstructs nwell, li1 and met1 to met5 over the rest of the outline, so nothing may be routed over the macro.
+
+Integration
+~~~~~~~~~~~
+
+- The followers' deep n-wells lie 8.9 um inside the bottom edge and 14.4 um inside the right edge, more than the 6.3 um that a neighbour's deep n-well needs and the 4.5 um that its n-well needs. Every other well of the macro lies at least 7 um inside its edge, so the macro can be abutted on every side.
+- The supply must land along the whole of the ``vdd`` pin (62 um of met4), for example on met5 with via4 along its length. Fed from one end, the header's own spine adds up to 0.36 Ohm. ``vss`` lands along the bottom strip.
+- The macro draws at most 5.83 mA (ff_hot), and its supply straps are sized for 6 mA.
+- ``rfin`` and ``ibias`` leave on the right edge and ``rfout`` on the bottom edge. ``rfin`` carries the 200 fF pad of the benches outside the macro.
+
+Supply path
+~~~~~~~~~~~
+
+The resistance of the drawn supply straps is carried in spice/hinlna.spice, because the extraction holds capacitance only. It is computed from the drawn shapes at the kit's typical sheet and cut resistance (met4 47 and met5 29 mOhm/sq, via2 and via3 3.41 Ohm and via4 0.38 Ohm a cut), and the header's own straps from a resistor network of its drawn straps and stripes. Wiring inside the other leaves is not carried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - segment
+     - resistance (mOhm)
+     - current at ss_cold (mA)
+     - drop at ss_cold (mV)
+   * - ``vdd`` pin strip and the header's source straps
+     - 36
+     - 3.90
+     - 0.14
+   * - the header's drain straps
+     - 32
+     - 3.90
+     - 0.12
+   * - met5 strap and drops onto MP's source sheet
+     - 104
+     - 2.36
+     - 0.25
+   * - M1's source strap to the ``vss`` pin
+     - 134
+     - 2.36
+     - 0.32
+   * - sum, against the budget of 2 mV
+     - 306
+     -
+     - 0.83
+
+The ``mp_headroom`` row at ss_cold runs with these resistors.
+
+Wiring between the cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wire load of each net between the cells, and the coupling between two such nets, is the capacitance of the extracted macro less that of the extracted leaves, net by net (``python -m meas.wiring`` on the netlists that ``signoff extract`` writes). A load includes the capacitance to a leaf's inner nets under a route. spice/hinlna.spice carries each load and each coupling rounded up, and tests/test_wiring.py fails when any of them is more than 2 fF short of the drawn one. Before the macro was drawn the wrapper carried estimates of 30 fF on ``rfin``, 20 fF on ``out``, 30 fF on ``rfout`` and 10 fF each on ``fs`` and ``fbk``. The table omits couplings under 0.3 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - net or pair
+     - in spice/hinlna.spice (fF)
+     - drawn (fF)
+   * - load
+     - en
+     - 0.0
+     - 0.55
+   * - load
+     - fc
+     - 12.0
+     - 11.99
+   * - load
+     - fcb
+     - 7.0
+     - 6.92
+   * - load
+     - fs
+     - 3.0
+     - 2.74
+   * - load
+     - ibias
+     - 7.0
+     - 6.46
+   * - load
+     - out
+     - 8.0
+     - 7.58
+   * - load
+     - pd
+     - 14.0
+     - 13.40
+   * - load
+     - rfin
+     - 18.0
+     - 17.02
+   * - load
+     - rfout
+     - 4.0
+     - 3.66
+   * - load
+     - vbp
+     - 7.0
+     - 6.23
+   * - load
+     - vcas
+     - 5.0
+     - 4.78
+   * - coupling
+     - fc-fcb
+     - 10.0
+     - 9.59
+   * - coupling
+     - fc-pd
+     - 1.5
+     - 1.54
+   * - coupling
+     - fcb-pd
+     - 8.0
+     - 7.25
+   * - coupling
+     - ibias-vcas
+     - 0.0
+     - 0.36
+   * - coupling
+     - out-rfin
+     - 0.5
+     - 0.44
+   * - coupling
+     - vbp-vcas
+     - 2.0
+     - 2.03
+
+Current density
+~~~~~~~~~~~~~~~
+
+DC current at ff_hot, from the operating point of the headroom bench (``signoff sim signoff/hinlna.toml headroom --corner ff_hot`` with zero-volt meters in each block's supply), against the kit's limits at 90 C from the technology LEF of sky130_fd_sc_hd. The cut counts are read from the drawn GDS. The header's figures come from the resistor network of its drawn straps at 6 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - layer
+     - width or cuts
+     - current (mA)
+     - density
+     - limit
+   * - ``vdd`` pin strip
+     - met4
+     - 61.96 um
+     - 5.83
+     - 0.09 mA/um
+     - 6.8 mA/um
+   * - header straps and stripes
+     - met1, met2, met3, met4
+     - straps 4.3 um, bands 10.46 um
+     - 6.0
+     - at most 0.061, 0.040, 0.14 and 0.17 mA/um
+     - 2.8, 2.8, 6.8 and 6.8 mA/um
+   * - header contacts and vias
+     - mcon, via1, via2, via3
+     - 6588, 3172, 8720 and 2416 cuts
+     - 6.0
+     - at most 0.0009, 0.0019, 0.0035 and 0.0059 mA a cut
+     - 0.36, 0.29, 0.48 and 0.48 mA a cut
+   * - ``vdda`` onto met5 along the header's strip
+     - via4
+     - 90 cuts
+     - 5.83
+     - 0.065 mA a cut
+     - 2.49 mA a cut
+   * - ``vdda`` strap to the core
+     - met5
+     - 16.8 um
+     - 4.32
+     - 0.26 mA/um
+     - 10.17 mA/um
+   * - drops onto MP's source sheet
+     - via4, via3, via2
+     - 18, 191 and 196 cuts
+     - 4.32
+     - 0.24, 0.023 and 0.022 mA a cut
+     - 2.49, 0.48 and 0.48 mA a cut
+   * - MP's sources and R1's upper heads
+     - via1
+     - 185 and 60 cuts
+     - 2.00 and 2.32
+     - 0.011 and 0.039 mA a cut
+     - 0.29 mA a cut
+   * - R1's lower heads, into the cascode node
+     - via1
+     - 60 cuts
+     - 2.32
+     - 0.039 mA a cut
+     - 0.29 mA a cut
+   * - M1's sources onto its source strap
+     - mcon, via1
+     - 451 and 357 cuts
+     - 4.32
+     - 0.010 and 0.012 mA a cut
+     - 0.36 and 0.29 mA a cut
+   * - drops off M1's source strap
+     - via2, via3, via4
+     - 384, 385 and 22 cuts
+     - 4.32
+     - 0.011, 0.011 and 0.20 mA a cut
+     - 0.48, 0.48 and 2.49 mA a cut
+   * - ``vss`` sheet and column
+     - met5
+     - 12 um and 16 um
+     - 4.32
+     - 0.36 and 0.27 mA/um
+     - 10.17 mA/um
+   * - ``vss`` column onto the bottom strap
+     - via4
+     - 36 cuts
+     - 4.32
+     - 0.12 mA a cut
+     - 2.49 mA a cut
+   * - followers' ``vdda``, column and strap
+     - met4, met5
+     - 5 um and 2.6 um
+     - 1.41
+     - 0.28 and 0.54 mA/um
+     - 6.8 and 10.17 mA/um
+   * - follower ``vdda`` drops
+     - via2, via3, via4
+     - MF 24, 24 and 2, MB 22, 20 and 2 cuts
+     - MF 0.52, MB 0.89
+     - at most 0.045, 0.045 and 0.45 mA a cut
+     - 0.48, 0.48 and 2.49 mA a cut
+   * - follower drain straps
+     - met2, via1
+     - 1.0 um, MF 26 and MB 12 cuts
+     - MF 0.52, MB 0.89
+     - at most 0.89 mA/um and 0.074 mA a cut
+     - 2.8 mA/um and 0.29 mA a cut
+   * - follower source straps onto the sink heads
+     - met2, via1
+     - 1.0 um and 80 cuts a head
+     - MF 0.52, MB 0.89
+     - at most 0.89 mA/um and 0.011 mA a cut
+     - 2.8 mA/um and 0.29 mA a cut
+   * - sink heads
+     - mcon
+     - 56 cuts a head
+     - MB 0.89
+     - 0.016 mA a cut
+     - 0.36 mA a cut
+   * - sinks' grounded heads to the ``vss`` rail
+     - met1
+     - 1.98 um, rail 0.37 um
+     - MF 0.52, MB 0.89
+     - at most 0.45 mA/um, rail 2.4 mA/um
+     - 2.8 mA/um
+
+The tightest figure is MB's ``vss`` rail, 0.37 um of met1 at 2.4 mA/um against 2.8, where the rail carries the sink current to the drop at its end. li and the contacts to diffusion and poly are not listed, because the technology LEF gives no limit for them.
+
 Results
 -------
 
@@ -159,7 +467,7 @@ The mark column names the netlist that each figure was simulated on (extracted, 
 Current split
 ~~~~~~~~~~~~~
 
-The settled current of each block, in mA, is read by device from an ngspice ``op`` of the ac deck at each corner, on the schematic with the well junctions and the wiring between the blocks of spice/hinlna.spice. The buffer's share includes the mixer load, and the bias share is the supply current less the other three.
+The settled current of each block, in mA, from an ngspice ``op`` of the headroom bench's deck at each corner with the five leaves extracted, the well junctions, the gate resistance, the supply straps and the wiring of spice/hinlna.spice, and a zero-volt meter in each block's supply (``build/venv/bin/python doc/current_split.py``). The current of MP and M2 is summed over M2's extracted fingers, and R1's is the core's less that. The buffer's share includes the mixer load.
 
 .. list-table::
    :header-rows: 1
@@ -171,49 +479,49 @@ The settled current of each block, in mA, is read by device from an ngspice ``op
      - ff_cold
      - ff_hot
    * - core, M1 (3.0 mA)
-     - 2.99
+     - 3.15
      - 2.36
-     - 2.92
-     - 3.12
-     - 3.96
+     - 2.96
+     - 3.42
+     - 4.32
    * - of which R1
-     - 1.79
-     - 1.39
-     - 1.41
-     - 2.30
+     - 1.80
+     - 1.40
+     - 1.42
      - 2.31
+     - 2.32
    * - of which MP and M2
-     - 1.20
-     - 0.97
-     - 1.50
-     - 0.81
-     - 1.65
+     - 1.35
+     - 0.96
+     - 1.54
+     - 1.11
+     - 2.00
    * - follower, MF (0.5 mA)
      - 0.49
      - 0.49
      - 0.43
      - 0.58
-     - 0.51
+     - 0.52
    * - buffer, MB (1.0 mA)
-     - 0.90
-     - 0.95
-     - 0.82
-     - 1.02
+     - 0.91
+     - 0.96
+     - 0.83
+     - 1.03
      - 0.89
-   * - bias and enable (0.1 mA)
-     - 0.094
-     - 0.091
+   * - bias (0.1 mA)
+     - 0.100
      - 0.092
-     - 0.096
-     - 0.102
+     - 0.094
+     - 0.106
+     - 0.109
    * - supply
-     - 4.48
+     - 4.65
      - 3.90
-     - 4.26
-     - 4.81
-     - 5.46
+     - 4.32
+     - 5.13
+     - 5.83
 
-At L = 0.15 um the load MP follows the replica diode less closely where its source-drain voltage is large, so M1 carries 4.0 mA at ff_hot. M2 carries 0.81 mA at ff_cold, less than the 1.3 mA first planned for the cascode pole, and the loop gain margin at ff_cold still meets its row with the blocks extracted (see the results table).
+The replica tracks M1's current within the corners' spread of MP against its diode. At L = 0.15 um MP follows the replica diode MPD less closely where its source-drain voltage is large, because MPD sits at about 0.9 V of source-drain voltage against MP's 0.55 V, so M1 carries 2.36 mA at ss_cold and 4.32 mA at ff_hot. M2 carries 0.96 mA at ss_cold and 1.11 mA at ff_cold, less than the 1.3 mA first planned for the cascode pole, and the loop gain margin still meets its row with the blocks extracted (see the results table).
 
 Behavioural model
 -----------------
@@ -241,7 +549,7 @@ For a tone of amplitude :math:`X` at rfin at the carrier, :math:`x^2 + x_q^2` is
 Fitting
 ~~~~~~~
 
-The ``model`` bench of signoff/hinlna.toml (meas/model.py, decks in benches/model/) runs at every corner of the sign-off run. It simulates the macro with hinlna_core, hinlna_fb and hinlna_buf extracted and the bias and enable blocks on their schematics, in the bench's source and load, with zero-volt meters at rfin, rfout and ibias. It fits the parameters as follows.
+The ``model`` bench of signoff/hinlna.toml (meas/model.py, decks in benches/model/) runs at every corner of the sign-off run. It simulates the macro with the five leaves extracted, in the bench's source and load, with zero-volt meters at rfin, rfout and ibias. It fits the parameters as follows.
 
 .. list-table::
    :header-rows: 1
@@ -259,19 +567,19 @@ The ``model`` bench of signoff/hinlna.toml (meas/model.py, decks in benches/mode
    * - ``input_noise``
      - the output noise at 2.44 GHz from .noise with a noiseless source, over the loaded gain
    * - ``cubic``, ``cubic_angle``
-     - the complex change of rfout against the source EMF between single tones at 2.44 GHz of -40 and -33 dBm on one fixed time grid, divided by the change of the squared rfin amplitude
+     - the complex change of rfout against the source EMF between single tones at 2.44 GHz of -40 and -36 dBm on one fixed time grid, divided by the change of the squared rfin amplitude
    * - ``wake_time_constant``
      - the transistors' wake-up time over ln 50, the 2% band of the wake bench
 
-The change is taken against the source EMF and not against rfin, because distortion in the follower MF also moves rfin and would cancel from rfout over rfin. The -33 dBm level keeps the peak input current, which flows into MF, at most half of MF's least bias over the corners (0.43 mA at ss_hot), and the bench fails if it reads more than 0.2 mA. The bench also fails if the input is not inductive, if the gain's phase does not fit one pole, or if any simulation fails.
+The change is taken against the source EMF and not against rfin, because distortion in the follower MF also moves rfin and would cancel from rfout over rfin. MF carries 1.5 to 2.2 times the source current, because RF also charges the capacitance at rfin, so the bench reads MF's own channel current, summed over its extracted fingers, and fails if its swing at the fit level exceeds half of its bias. At -36 dBm it swings 29 to 36% over the corners. Where the fitted input reactance is negative, the input takes a series capacitance (``input_capacitance``, with 1 kOhm across it to keep rfin's DC level), so a slightly capacitive input no longer stops the fit. The bench also fails if the gain's phase does not fit one pole, or if any simulation fails.
 
-It then runs the fitted model in the same source and load: an ac run and .noise, the same two single tones, a two-tone at 2.430 and 2.450 GHz of -30 dBm each over a 100 ns frame after 20 ns, and the wake run. It prints ``model.gain_error_db``, the difference between the model's and the transistors' tone gain from rfin to rfout at -40 dBm, which the model_gain row holds to 0.5 dB, and ``model.iip3_dbm`` from the two-tone FFT, which the iip3 row judges. The tables below come from the sign-off run.
+It then runs the fitted model in the same source and load: an ac run and .noise, the same single tones and one at -30 dBm, a two-tone at 2.430 and 2.450 GHz of -30 dBm each over a 100 ns frame after 20 ns, and the wake run. It prints ``model.gain_error_db``, the difference between the model's and the transistors' tone gain from rfin to rfout at -40 dBm, which the model_gain row holds to 0.5 dB, and ``model.iip3_dbm`` from the two-tone FFT, which the iip3 row judges. The tables below are written by ``make results`` from the model bench's runs, which their first line names.
 
 .. include:: model.rst
 
 The fit matches the transistors' small-signal behaviour at 2.44 GHz exactly, so the gain error measures the model's own transient behaviour, and the NF and the settled power of the model repeat the transistors' by construction, which checks the fit and nothing more. Where the output susceptance is negative (ss_cold, -45 uS), ``output_capacitance`` is set to 0 and the unloaded gain takes up the difference, so the loaded gain stays exact, and the bench prints a note. Away from the carrier the one pole and the series inductance are approximations, and the model's S11, whose highest point lies at a band edge, reads within 0.5 dB of the transistors' at every corner. The model's two-tone intercept agrees with ``make twotone`` on the transistors (doc/linearity.rst) within 0.3 dB at every corner.
 
-The model holds one corner's behaviour and has no temperature or supply dependence of its own. It is unilateral, so the load at rfout does not reach rfin. Its nonlinearity is of third order only, valid up to about -25 dBm at the input, where the followers still carry their bias. Its noise is a white source in series with the input, fitted at 2.44 GHz. In power-down it draws no current and drives rfout low through its output conductance, and it models neither the power-down leakage nor the start-up from a supply ramp.
+The model holds one corner's behaviour and has no temperature or supply dependence of its own. It is unilateral, so the load at rfout does not reach rfin. Its nonlinearity is of third order only and does not depend on level. At -30 dBm MF already swings 59 to 70% of its bias, and the transistors' single-tone intercept there moves by up to 0.2 dB from the fitted one while the model's does not (model tables below). Above that level the followers leave their bias and the model no longer holds. Its noise is a white source in series with the input, fitted at 2.44 GHz. In power-down it draws no current and drives rfout low through its output conductance, and it models neither the power-down leakage nor the start-up from a supply ramp.
 
 Curves
 ------
@@ -303,88 +611,62 @@ Curves
 
    hinlna_buf, drawn by layout/hinlna_buf.tcl (``make layout``, picture by ``make layout-png``).
 
+.. figure:: layout_bias.png
+   :width: 450
+
+   hinlna_bias, drawn by layout/hinlna_bias.tcl (``make layout``, picture by ``make layout-png``).
+
+.. figure:: layout_pdctl.png
+   :width: 450
+
+   hinlna_pdctl, drawn by layout/hinlna_pdctl.tcl (``make layout``, picture by ``make layout-png``).
+
 Area
 ----
 
-The drawn blocks' areas are their bounding boxes as the sign-off run of each block reports them (CELL.area_um2 in ``signoff run signoff/hinlna_core.toml``, hinlna_fb.toml and hinlna_buf.toml).
+The areas are the bounding boxes that the sign-off run of each cell reports (CELL.area_um2 in ``signoff run signoff/CELL.toml``). The macro's outline is that of its LEF abstract and holds the deep n-wells' keep-out as margin.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - area (um2)
-     - basis
    * - hinlna_core
-     - 2468
-     - drawn
+     - 2283
    * - hinlna_fb
      - 1045
-     - drawn
    * - hinlna_buf
      - 605
-     - drawn
-   * - hinlna_bias and hinlna_pdctl
-     - 16630
-     - estimate, table below
-   * - macro
-     - about 23000
-     - estimate, the sum of the above plus 10%
+   * - hinlna_bias
+     - 4142
+   * - hinlna_pdctl
+     - 6370
+   * - hinlna_top, 194.50 um by 129.92 um
+     - 25269
 
-The bias and enable blocks are not drawn, so their area is an estimate from their devices in build/xschem/hinlna_bias.spice and build/xschem/hinlna_pdctl.spice. The area of each transistor and MOS capacitor is taken as ``(W/nf) * (nf*L + (nf+1)*0.29)``, its gate and diffusion with the 0.29 um that the schematics give each source and drain, and the area of each resistor as ``W*L``. The same rule gives 825 um2 for the devices of hinlna_core, whose drawn bounding box is 2468 um2, so 3.0 times the device area is allowed for guard rings, dummies and wiring. The drawn core holds small devices, closely wired. The header and the MOS capacitors are regular arrays and may need less, so the factor errs on the large side. A further 10% is allowed for the spacing between the five blocks and the routing among them, an allowance that no drawing supports yet. The macro area stays an estimate until the bias and enable blocks are drawn.
-
-.. list-table::
-   :header-rows: 1
-
-   * - devices
-     - W / L (um) or value
-     - device area (um2)
-   * - header MH (pfet_01v8, 480 fingers)
-     - 4800 / 0.25
-     - 2595
-   * - decoupling on vbp (CBP, pfet_01v8) and vcas (CCS, LVT), 8 pF each, in 16 fingers
-     - 160 / 4 each
-     - 1379
-   * - decoupling on vdda (CVA, LVT, 20 fingers), 7 pF
-     - 200 / 4
-     - 861
-   * - MOS capacitors on ibias (CBN, 40 / 4) and in the one-shot (CD, 16 / 8), LVT
-     -
-     - 309
-   * - res_high_po: replica R1R (1.41 / 118.8), RC, RFN, RFC, RFP, one-shot RD
-     -
-     - 322
-   * - reference diode, replica, cascode gate stack, switches and enable logic, 29 transistors
-     -
-     - 77
-   * - sum
-     -
-     - 5543
-   * - times 3.0 for guard rings, dummies and wiring
-     -
-     - 16630
-   * - with the drawn blocks (4118 um2), times 1.1
-     -
-     - 22820
+The leaves take 14445 um2 of the outline. The rest is the 7 um margin along the edges, the channels under and over the core, and the space above the enable block, which the header's height leaves beside the bias block.
 
 What was run
 ------------
 
-Every row of the specification that has a bench is run by ``signoff run signoff/hinlna.toml`` at the five corners, with hinlna_core, hinlna_fb and hinlna_buf extracted (capacitance only) and the bias and enable blocks on their schematics. The gain row is run over ten fixed-seed mismatch samples at tt and the S11 row over thirty. NF is an estimate from ``.noise``. The loop margins come from a Tian loop-break between the follower source and RF with the bench source connected, swept from 1 MHz to 50 GHz, and the smallest margin over every crossing is reported.
+Every row of the specification that has a bench is run by ``signoff run signoff/hinlna.toml`` at the five corners, with the five leaves extracted (capacitance only) and spice/hinlna.spice adding the well junctions, M1's gate resistance, the supply straps and the wiring taken from the extracted macro. The gain row is run over ten fixed-seed mismatch samples at tt and the S11 row over thirty. NF is an estimate from ``.noise``. The loop margins come from a Tian loop-break between the follower source and RF with the bench source connected, swept from 1 MHz to 50 GHz, and the smallest margin over every crossing is reported.
 
 The ``model`` bench of the same run fits the Verilog-A model at each corner from the extracted transistors and runs it, as described under Behavioural model, and the iip3 and model_gain rows judge its figures.
 
-Each drawn block also has its own configuration (signoff/hinlna_core.toml, hinlna_fb.toml and hinlna_buf.toml) with zero DRC errors in KLayout and in Magic's full rules, an LVS match, and one row at tt, ss_hot and ff_cold with that block alone extracted.
+Each drawn block also has its own configuration (signoff/hinlna_core.toml, hinlna_fb.toml, hinlna_buf.toml, hinlna_bias.toml and hinlna_pdctl.toml) with zero DRC errors in KLayout and in Magic's full rules, an LVS match, and one row at tt, ss_hot and ff_cold with that block alone extracted. The followers' configurations also run the wells bench, which counts floating well nodes in the extracted block and compares the junction sizes in spice/hinlna.spice with the drawn wells. signoff/hinlna_top.toml extracts the whole macro as one cell, checks its LEF abstract, and runs the gain row on it. That flat extraction holds neither the ``fs`` junction beyond Magic's well overlap nor M1's gate resistance, which together cost about 0.2 dB of gain, so S11 is judged in signoff/hinlna.toml only.
 
-The shortest bench of each block (ac, noise, loop, wake, pd and headroom) was run once at six crossings of the specification's ranges, outside CI (``make crossings``, doc/crossings.rst). Gain, S11, the loop margins, wake-up, power-down current and MP's headroom hold at every point, and NF misses at five of the six.
+The figures below come from runs on the design before the bias and enable blocks and the macro were drawn, and were not repeated on the drawn macro. The shortest bench of each block (ac, noise, loop, wake, pd and headroom) was run once at six crossings of the specification's ranges, outside CI (``make crossings``, doc/crossings.rst). Gain, S11, the loop margins, wake-up, power-down current and MP's headroom hold at every point, and NF misses at five of the six.
 
 Linearity was run on the extracted transistors at the five corners, outside CI: a two-tone at 2.430 and 2.450 GHz (``make twotone``) and single tones at 2.44 GHz from -60 to -30 dBm (``make linearity``). The two-tone intercept reads -13.49 to -17.06 dBm over the corners and -15.33 dBm at tt, and doc/linearity.rst records these runs, the split between the followers and the core, three attempts and the current sweeps.
 
 What was not run
 ----------------
 
-- The bias and enable blocks are not drawn, so they are simulated from their schematics and their area is the estimate above.
-- Resistance is not extracted. The series resistance of the li and metal wiring inside the drawn blocks, estimated at a few ohms in the followers' drains, is not simulated.
-- Current density in the drawn wiring is not checked against a rule of the kit. The met2 straps of MB (1.0 um wide for about 1 mA) are the narrowest for their current.
+- Resistance is not extracted. The supply straps of the macro and M1's gate resistance are carried in spice/hinlna.spice, but the series resistance of the signal nets, and of the li and metal wiring inside the leaves, is not simulated.
+- Current density is checked by the table under Macro, by hand from the drawn cut counts, and by no rule of the kit in CI.
+- Antenna rules are not run, and no ESD protection is part of the macro; the pads' protection is the integrator's.
+- Latch-up tap distances are not checked by a rule. Every transistor has its own guard ring.
+- The range crossings and the transistor linearity runs were not repeated on the drawn macro.
 - No noise estimate for a clocked circuit applies, because hinlna contains no clocked circuit.
 - No logic bench, logic flow or planted logic fault is built, because hinlna has no clocked logic.
 - The tone and start-up benches were not run at the crossings, because the ac and wake benches cover the same blocks in less time.
@@ -451,7 +733,7 @@ The replica fault moves the model's fitted figures. The figures with the fault c
      - 0.013
      - 0.0004
 
-At ss_hot and ff_cold the starved macro's input is no longer inductive (170 - j7 Ohm and 68 - j40 Ohm at 2.44 GHz), so the bench refuses to fit the model there and fails, as it must for any input that the model's series resistance and inductance cannot hold. Under the fault the ac bench on the same copy (``signoff sim signoff/hinlna.toml ac``) reads S11 of -7.58, -5.91, -4.65, -6.75 and -10.22 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, and gain of 11.15, 11.84, 10.77, 6.09 and 10.68 dB.
+At ss_hot the starved macro's input reads 170.39 - j7.23 Ohm at 2.44 GHz, and the model now fits it with a series capacitance of 9.03 pF (gain error 0.0037 dB, S11 -4.83 dB against the transistors' -4.65 dB). The bench completes under the fault at tt, ss_hot and ff_hot. At ss_cold and ff_cold it still stops, because the starved macro's gain lags by 90.6 and 94.8 degrees, which one pole cannot hold, and this stands in signoff/pending. These runs were made on a copy of the project with the patch applied, before the replica was redrawn on unit fingers. Under the fault the ac bench on the same copy (``signoff sim signoff/hinlna.toml ac``) reads S11 of -7.58, -5.91, -4.65, -6.75 and -10.22 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, and gain of 11.15, 11.84, 10.77, 6.09 and 10.68 dB.
 
 Rows out of reach
 -----------------

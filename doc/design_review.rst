@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements, by working concrete cases through it at the worst corner. The table keeps each fault that held for the plan, its fix, and the test or run that covers it. Findings R1 to R7 come from the first review, R8 and R9 from a second one, R10 to R16 from the review of the first cut on transistors, and R17 to R21 from the review of the plan's revisions. Figures quoted under "covered by" are the ones reported in the README results table, from the runs named there.
+The plan was reviewed before design work against the requirements, by working concrete cases through it at the worst corner. The table keeps each fault that held for the plan, its fix, and the test or run that covers it. Findings R1 to R7 come from the first review, R8 and R9 from a second one, R10 to R16 from the review of the first cut on transistors, R17 to R21 from the review of the plan's revisions, R22 to R32 from the review of the second cut and the model, and R33 to R42 from the review of the plan after them. Figures quoted under "covered by" are the ones reported in the README results table, from the runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,108 @@ The plan was reviewed before design work against the requirements, by working co
      - medium
      - Only the loads on ``fs`` and ``fbk``, which lie wholly inside the drawn follower, were dropped. The loads on ``out``, ``rfin`` and ``rfout`` stay, re-estimated from the placement of the drawn blocks.
      - The extracted rows of signoff/hinlna.toml.
+   * - R22
+     - The noise breakdown added densities in V/sqrt(Hz), so it gave M1 0.87 and the bias network 0.33 of F - 1 at ss_hot, and the fourth NF attempt went after a bias share that was never there.
+     - medium
+     - Shares are squared before they are added and scaled to F - 1, and the table in doc/notes/noise-hot.rst is regenerated from squared densities.
+     - The pytest case in tests/test_noise.py with two known noise sources that must add in power, and the regenerated table.
+   * - R23
+     - M1's gate resistance reached no bench: the kit's model has none and extraction is capacitance only, and each 5 um finger was contacted at one end.
+     - high
+     - Every finger of M1 is contacted at both ends (poly bands with a contact over each gate, m3 bars fed every 5 um), and spice/hinlna.spice carries 2.4 Ohm in series with the core's gate, computed from the drawn finger and its contacts.
+     - The nf, s11 and gain rows of signoff/hinlna.toml, which run with that resistor.
+   * - R24
+     - A floating deep n-well or p-well passed DRC, LVS and every bench, because the junctions are tied in spice/hinlna.spice.
+     - high
+     - A command bench in each follower's configuration counts the floating well nodes of the extracted block and compares the junction sizes in spice/hinlna.spice with the drawn wells.
+     - The floating_wells and well_junctions rows of signoff/hinlna_fb.toml and hinlna_buf.toml, and the planted faults nwell_untied and junction_stale, which must fail them.
+   * - R25
+     - Via1 at the sink resistor heads carried 0.316 mA a cut at ff_hot against the kit's 0.29 mA.
+     - medium
+     - Via1 arrays of 80 cuts cover each sink resistor's source head, and the grounded head reaches the vss rail on m1 through the dummy head.
+     - The current-density table of the datasheet, at ff_hot from the headroom bench's operating point.
+   * - R26
+     - The wire loads on fs and fbk had been dropped and those on rfin, out and rfout cut to 10, 6 and 5 fF with no drawn top level.
+     - medium
+     - The top cell is drawn and extracted, and the loads are taken from it net by net (R38).
+     - The wiring test, tests/test_wiring.py.
+   * - R27
+     - The settled rows could not catch the kit's well diodes with their series resistance, the fault that they were made for.
+     - medium
+     - A planted patch restores the kit's pw2dn and ps2dn models, and the project's settled limits are tightened until it fails them. The design is unchanged.
+     - The planted faults kit_diode_rs_step and kit_diode_rs_op on the settled_step and settled_op rows.
+   * - R28
+     - No bench took the macro from active to power-down, so vbp after a falling enable was never judged.
+     - medium
+     - The disable bench drives en low after the active operating point and reads vbp's lowest value.
+     - The vbp_disable row of signoff/hinlna.toml at every corner.
+   * - R29
+     - Documented figures drifted from the drawn design: the replica's tracking, CBP's capacitance, MP's width, the header width and RF's length quoted an earlier cut.
+     - medium
+     - The records name their runs and state the drawn design. The size comments of the schematics quote simulated values.
+     - Reading at review.
+   * - R30
+     - The model's fit guard read the source current, while MF carries 1.7 times it because RF also charges rfin's capacitance.
+     - low
+     - The guard reads MF's own current, and the level dependence of the fitted cubic is stated in the model's documents.
+     - The model bench's guard.
+   * - R31
+     - A slightly capacitive input (170 - j7 Ohm under the replica fault at ss_hot) made the model fit exit, so the model rows printed nothing.
+     - low
+     - The model's input takes a series capacitance where the fitted reactance is negative.
+     - The model bench run under the replica fault.
+   * - R32
+     - M2's guard ring had no metal tie, and the headroom bench repeated MP's size.
+     - low
+     - M2's ring is joined on li to M1's ring, which is on vss, and a pytest case compares the headroom probe with MP in the core's schematic.
+     - tests/test_headroom_probe.py.
+   * - R33
+     - A MOS capacitor with a switched or floating plate on rfin would load the high-gain match.
+     - high
+     - No such capacitor is placed. The low-gain mode is not built yet.
+     - Review of the mode's mechanism before it is built.
+   * - R34
+     - A switch on out would cap the gain step and its plate would pull the high-gain pole down.
+     - high
+     - Nothing switched is placed on out. The low-gain mode is not built yet.
+     - Review of the mode's mechanism before it is built.
+   * - R35
+     - The repairs spend the S11 margin at ss_hot that the low-gain mode's allowance came from.
+     - medium
+     - The macro is drawn first and its wiring extracted. S11 at ss_hot reads -9.50 dB with the drawn wiring and the gate resistance.
+     - The s11 row of signoff/hinlna.toml at ss_hot.
+   * - R36
+     - Stored plate charge, not switch injection, sets the first lg edge after a power-down.
+     - low
+     - Recorded for the low-gain mode, which is not built yet.
+     - The mode bench, when the mode is built.
+   * - R37
+     - An S11 row on the flat top cell would miss the fs junction and M1's gate resistance and read 0.4 to 0.7 dB too good.
+     - high
+     - The top cell's row is gain, and its configuration states what the flat extraction leaves out. S11 is judged in signoff/hinlna.toml, which carries both.
+     - The gain row of signoff/hinlna_top.toml and the s11 row of signoff/hinlna.toml.
+   * - R38
+     - One pass-or-fail row cannot show that the estimated wiring holds, and loads to ground miss coupling between the blocks' nets.
+     - medium
+     - meas/wiring.py takes the top cell's extracted capacitance less each leaf's own, net by net and pair by pair, and spice/hinlna.spice carries each load and each coupling above 2 fF.
+     - tests/test_wiring.py, which fails when any load or coupling is more than 2 fF short, and its planted case out_load_low, which must fail it.
+   * - R39
+     - The supply straps' resistance could use up MP's 9 mV of headroom margin unseen.
+     - high
+     - The supplies run on met4 and met5, and the straps' resistance from their drawn shapes is carried in spice/hinlna.spice (36 mOhm at vdd, 32 mOhm in the header's drain straps, 104 mOhm to the core's vdda and 134 mOhm from the core's vss), about 1.3 mV at ss_cold.
+     - The mp_headroom row at ss_cold, which runs with those resistors.
+   * - R40
+     - Straps sized for 5 mA fail at ff_hot, where the macro draws more.
+     - medium
+     - Every strap of the supply path is sized for 6 mA. The macro draws 5.83 mA at ff_hot.
+     - The current-density table of the datasheet.
+   * - R41
+     - New configurations would fail the lock check without locked limits.
+     - medium
+     - Their limits are locked and copied into signoff/ (hinlna_bias, hinlna_pdctl and hinlna_top .limits.toml), one row each.
+     - ``signoff lock``, run by every sign-off run.
+   * - R42
+     - A shunt from the cascode node meets the gain step but takes S11 at ss_hot to -7.99 dB.
+     - high
+     - None at the cascode node alone. The mechanism is to be costed on the drawn macro's margins.
+     - Review of the mode's mechanism before it is built.

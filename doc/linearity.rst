@@ -174,7 +174,7 @@ MF sets the intercept. With MF linear the intercept rises by 5.5 dB to -8.9 dBm,
 Attempts
 --------
 
-Three attempts were run on the schematic, each on a lever of the followers: MF's current at its drawn width, MF's inversion level with less well and gate at fs and out, and the split of the follower current. The sinks stay res_high_po 5.73 um wide, with their lengths set from the kit's model at tt for the wanted current. A changed follower keeps fingers of 5 um, and its p-well and deep n-well grow along their long side with the finger count. The pw2dn and ps2dn junctions in ``spice/hinlna.spice`` were sized from that estimate, because the drawn wells no longer match. Intercepts are from the linearity bench at tt, gain and S11 from the ac bench at tt and ss_hot, and MP's margin (the project's own row, at least +0.05 V) from the headroom bench at ss_cold. The two-tone was run for the best attempt and for attempt 3.
+Three attempts were run on the schematic, each recorded in its own note ("IIP3 attempt 1: twice the follower current" to "IIP3 attempt 3: current moved from the buffer to the follower"), each on a lever of the followers: MF's current at its drawn width, MF's inversion level with less well and gate at fs and out, and the split of the follower current. The sinks stay res_high_po 5.73 um wide, with their lengths set from the kit's model at tt for the wanted current. A changed follower keeps fingers of 5 um, and its p-well and deep n-well grow along their long side with the finger count. The pw2dn and ps2dn junctions in ``spice/hinlna.spice`` were sized from that estimate, because the drawn wells no longer match. Intercepts are from the linearity bench at tt, gain and S11 from the ac bench at tt and ss_hot, and MP's margin (the project's own row, at least +0.05 V) from the headroom bench at ss_cold. The two-tone was run for the best attempt and for attempt 3.
 
 .. list-table::
    :header-rows: 1

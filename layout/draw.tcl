@@ -227,15 +227,22 @@ proc check_sizes {netlist expected} {
     }
 }
 
-# source strap on met2 from the follower onto a resistor's left terminal
+# source strap on met2 from the follower onto a resistor's left terminal, with
+# via1 across the whole head, because a single column of cuts would carry
+# more than the kit's 0.29 mA per cut at ff_hot
 proc source_to_resistor {source resistor} {
     lassign $source sx1 sy1 sx2 sy2
     lassign [dict get $resistor left] px1 py1 px2 py2
-    set via_x [expr {($px1 + $px2) / 2.0}]
-    rect m2 $sx2 $sy1 [expr {$via_x + 0.5}] $sy2
-    for {set y [expr {$sy1 + 0.18}]} {$y <= $sy2 - 0.18 + 1e-6} {set y [expr {$y + 0.5}]} {
-        stack $via_x $y m1 m2
-    }
+    rect m2 $sx2 $sy1 $px2 $sy2
+    rect m2 $px1 $py1 $px2 $py2
+    rect via1 [expr {$px1 + 0.1}] [expr {$py1 + 0.1}] [expr {$px2 - 0.1}] [expr {$py2 - 0.1}]
+}
+
+# the grounded head of a sink resistor onto the vss rail on met1, through the
+# lower dummy's head, which is on vss already
+proc resistor_to_rail {resistor} {
+    lassign [dict get $resistor right] px1 py1 px2 py2
+    rect m1 $px1 [expr {[dict get $resistor ring_bottom] - 0.185}] $px2 $py2
 }
 
 # vss rail on met1 along the lower side of the resistor rings, tapped at both ends
@@ -349,10 +356,7 @@ proc device_width {generator w nf l extra} {
     set top [cellname list self]
     set scratch ${top}_scratch
     lassign [draw_device $scratch $generator $params] x1 - x2 -
-    load $scratch
-    select top cell
-    delete
-    load $top
+    cellname delete $scratch
     return [expr {$x2 - $x1}]
 }
 
@@ -456,4 +460,64 @@ proc place_resistor {r x y} {
         top [list [expr {$hx1 + $dx}] [expr {$hy1 + $dy}] [expr {$hx2 + $dx}] [expr {$hy2 + $dy}]] \
         bottom [list [expr {$hx1 + $dx}] [expr {-$hy2 + $dy}] [expr {$hx2 + $dx}] [expr {-$hy1 + $dy}]] \
         x1 $x y1 $y x2 [expr {$x + $lx2 - $lx1}] y2 [expr {$y + $ly2 - $ly1}]]
+}
+
+# a row of equal res_high_po units with a dummy at each end, in its own frame;
+# the generator is the one named after the width (1.41 um gives _1p41)
+proc resistor_units {cell w l count} {
+    set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set nx [expr {$count + 2}]
+    set params [dict merge [sky130::${generator}_defaults] \
+        [list w $w l $l nx $nx guard 1 viagl 100 viagr 100]]
+    set extent [draw_device $cell $generator $params]
+    set top [cellname list self]
+    load $cell
+    lassign [layer_bbox xpc -100 0 100 100] hx1 hy1 hx2 hy2
+    lassign [layer_bbox m1 -100 -100 100 100] ring_x1 - ring_x2 -
+    load $top
+    set pitch [expr {($hx2 - $hx1 - $w) / ($nx - 1)}]
+    set centres {}
+    for {set k 0} {$k < $nx} {incr k} {
+        lappend centres [expr {$hx1 + $w / 2.0 + $k * $pitch}]
+    }
+    return [dict create cell $cell extent $extent w $w centres $centres \
+        ring [list $ring_x1 $ring_x2] head_y [list $hy1 $hy2]]
+}
+
+# places a row of units, ties the dummy heads to the ring's side metal, and
+# returns the real heads as lists of boxes, top and bottom
+proc place_units {r x y} {
+    lassign [place_cell [dict get $r cell] [dict get $r extent] $x $y] dx dy
+    lassign [dict get $r head_y] hy1 hy2
+    lassign [dict get $r ring] ring_x1 ring_x2
+    set half [expr {[dict get $r w] / 2.0}]
+    set centres [dict get $r centres]
+    set last [expr {[llength $centres] - 1}]
+    foreach k [list 0 $last] ring [list $ring_x1 $ring_x2] {
+        set c [lindex $centres $k]
+        foreach ya [list $hy1 [expr {-$hy2}]] yb [list $hy2 [expr {-$hy1}]] {
+            paint_rect m1 [expr {min($c, $ring) + $dx}] [expr {$ya + $dy}] [expr {max($c, $ring) + $dx}] [expr {$yb + $dy}]
+        }
+    }
+    set tops {}
+    set bottoms {}
+    foreach c [lrange $centres 1 end-1] {
+        lappend tops [list [expr {$c - $half + $dx}] [expr {$hy1 + $dy}] [expr {$c + $half + $dx}] [expr {$hy2 + $dy}]]
+        lappend bottoms [list [expr {$c - $half + $dx}] [expr {-$hy2 + $dy}] [expr {$c + $half + $dx}] [expr {-$hy1 + $dy}]]
+    }
+    lassign [dict get $r extent] lx1 ly1 lx2 ly2
+    return [dict create tops $tops bottoms $bottoms \
+        x1 $x y1 $y x2 [expr {$x + $lx2 - $lx1}] y2 [expr {$y + $ly2 - $ly1}]]
+}
+
+# a row of heads joined by an m2 bar, with via1 over every head
+proc head_bar {heads} {
+    lassign [lindex $heads 0] x1 y1
+    lassign [lindex $heads end] - - x2 y2
+    paint_rect m2 $x1 $y1 $x2 $y2
+    foreach head $heads {
+        lassign $head hx1 hy1 hx2 hy2
+        paint_rect via1 [expr {$hx1 + 0.1}] [expr {$hy1 + 0.3}] [expr {$hx2 - 0.1}] [expr {$hy2 - 0.3}]
+    }
+    return [list $x1 $y1 $x2 $y2]
 }

@@ -31,6 +31,7 @@ source_to_resistor [dict get $mb source] $rsb
 
 # vss: rail on the ring's lower side
 lassign [vss_rail $rsb $rsb] rail_x1 rail_y
+resistor_to_rail $rsb
 
 # ports
 lassign [dict get $mb gate] gx1 gy1 gx2 gy2

@@ -35,6 +35,7 @@ source_to_resistor [dict get $mf source] $rs
 
 # vss: rail under both rings
 lassign [vss_rail $rs $rf] rail_x1 rail_y
+resistor_to_rail $rs
 
 # rfin on met3 at the right end of RF
 lassign [dict get $rf right] qx1 qy1 qx2 qy2

@@ -11,9 +11,10 @@ import numpy as np
 
 from meas import ac, noise, tone, twotone
 from meas.linearity import Run, change
-from meas.raw import MeasError, read, report, run
+from meas.raw import MeasError, read, report, run, window_mean
 from meas.settle import BAND as SETTLING_BAND
-from meas.settle import settle
+from meas.settle import FLATNESS, RFOUT_RANGE, reentry
+from meas.twotone import window
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -30,9 +31,14 @@ WAKE_EDGE = 100e-9
 # a relative gain change below this is the grid's floor, not a cubic term
 FLOOR = 1e-9
 
-# the fit level keeps the input current, which flows into the follower MF, at
-# most half of MF's least bias over the corners (0.43 mA at ss_hot)
-MAXIMUM_INPUT_CURRENT = 0.2e-3
+# the follower MF carries the input current and the charge of rfin's
+# capacitance through RF, so the fit level is held by MF's own current, whose
+# swing must stay within this share of its bias
+FOLLOWER_SHARE = 0.5
+
+# a capacitive input is held by a series capacitor whose dc level leaks away
+# through this resistance, far above the capacitor's reactance at the carrier
+LEAK_RESISTANCE = 1e3
 
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 SPICE_ERROR = re.compile(r"^\s*(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
@@ -79,6 +85,34 @@ def operating_point(path):
     return values
 
 
+def input_branch(impedance, omega):
+    """Series resistance, inductance and capacitance with the input impedance at the carrier.
+
+    The feedback loop's falling gain makes the input inductive in the band, but
+    a starved macro can turn it slightly capacitive, which a series capacitor
+    in place of the inductance then holds.
+    """
+    if impedance.real <= 0:
+        raise MeasError(f"input impedance {impedance:.4g} Ohm has no positive resistance")
+    if impedance.imag >= 0:
+        return impedance.real, impedance.imag / omega, 0.0
+
+    reactance = -impedance.imag
+    if 2 * reactance >= LEAK_RESISTANCE:
+        raise MeasError(
+            f"input impedance {impedance:.4g} Ohm is too capacitive for a series capacitor "
+            f"with a {LEAK_RESISTANCE:g} Ohm leak"
+        )
+
+    # the capacitor with its leak across it gives R b / (1 + b^2) of reactance,
+    # b = w R C, and the larger root leaves the leak to carry little current
+    turns = (LEAK_RESISTANCE + math.sqrt(LEAK_RESISTANCE**2 - 4 * reactance**2)) / (2 * reactance)
+    resistance = impedance.real - LEAK_RESISTANCE / (1 + turns**2)
+    if resistance <= 0:
+        raise MeasError(f"input impedance {impedance:.4g} Ohm leaves no resistance beside the series capacitor")
+    return resistance, 0.0, turns / (omega * LEAK_RESISTANCE)
+
+
 def small_signal(op_path, ac_path, output_path, noise_path):
     """Model parameters from the transistors' operating point, ac and noise at the carrier."""
     omega = 2 * math.pi * CARRIER
@@ -88,11 +122,11 @@ def small_signal(op_path, ac_path, output_path, noise_path):
     rfout = at_carrier(sweep, "v(rfout)")
     source = at_carrier(sweep, "v(src)")
 
-    # input as a series resistance and inductance, as the feedback loop's
-    # falling gain makes it inductive in the band
     impedance = rfin / at_carrier(sweep, "i(vinmeter)")
-    if impedance.real <= 0 or impedance.imag < 0:
-        raise MeasError(f"{ac_path}: input impedance {impedance:.4g} Ohm is not a resistance with an inductance")
+    try:
+        input_resistance, input_inductance, input_capacitance = input_branch(impedance, omega)
+    except MeasError as error:
+        raise MeasError(f"{ac_path}: {error}") from None
 
     # output admittance from 1 A into rfout, the macro's own share through its meter
     injected = read(output_path)
@@ -125,8 +159,10 @@ def small_signal(op_path, ac_path, output_path, noise_path):
     output_noise = float(noise_raw.real("onoise_spectrum")[0])
 
     parameters = {
-        "input_resistance": impedance.real,
-        "input_inductance": impedance.imag / omega,
+        "input_resistance": input_resistance,
+        "input_inductance": input_inductance,
+        "input_capacitance": input_capacitance,
+        "input_leak_resistance": LEAK_RESISTANCE,
         "input_bias": op["v(rfin)"],
         "ibias_resistance": op["v(ibias)"] / op["ibias"],
         "gain": abs(unloaded) / math.cos(angle),
@@ -160,9 +196,84 @@ def cubic_term(reference_path, level_path, rfin_per_emf):
     return relative / spread, math.degrees(np.angle(ratio - 1)), intercept, level.current
 
 
-def wake(path):
-    duration, supply, current = settle(path, WAKE_EDGE)
-    return duration * 1e6, supply * current * 1e3
+def follower_swing(path):
+    """Peak swing of MF's channel current about its mean in the frames of a tone record, and the mean."""
+    raw = read(path)
+    time = raw.axis("time")
+    current = raw.real("follower")
+    _, start = window(time, FRAME, SETTLE)
+    bias = window_mean(time, current, start)
+    if bias <= 0:
+        raise MeasError(f"{path}: the follower current {bias * 1e3:.4g} mA is not positive")
+    return float(np.max(np.abs(current[time >= start] - bias))), bias
+
+
+def follower_probe(netlist):
+    """The saved channel currents of MF's fingers in hinlna_fb and their sum, for the tone decks.
+
+    ngspice gives each finger's channel current as a positive id whichever of
+    its terminals the extraction calls the drain, so the fingers simply add.
+    """
+    try:
+        lines = Path(netlist).read_text().lower().splitlines()
+    except OSError as error:
+        raise MeasError(f"{netlist}: cannot be read ({error.strerror})") from None
+    inside = False
+    vectors = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "hinlna_fb"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5 and words[2] == "out" and "fet" in words[5]:
+            vectors.append(f"@m.xdut.xopen.xfb.{words[0]}.m{words[5]}[id]")
+    if not vectors:
+        raise MeasError(f"{netlist}: hinlna_fb holds no transistor with its gate on out")
+    return " ".join(vectors), " + ".join(vectors)
+
+
+def wake(path, operating_current, edge=WAKE_EDGE):
+    """Wake-up time in us and settled supply power in mW of a wake record.
+
+    The wake row's bench calls a macro below 3.5 mA dead, but a starved macro
+    that works (the replica fault settles near 3.3 mA at ss_hot) must still be
+    fitted, so the settled current is held to the fit's operating point instead.
+    """
+    raw = read(path)
+    time, supply, current, rfout = (
+        values[:-1] for values in (raw.axis("time"), raw.real("v(vdd)"), -raw.real("i(vsup)"), raw.real("v(rfout)"))
+    )
+    tail = time[-1] - (time[-1] - time[0]) / 10
+    if time.size < 2 or not time[0] <= edge < tail:
+        raise MeasError(f"{path}: the edge at {edge:g} s is not inside the record ahead of its last tenth")
+    final_supply, final_current, final_rfout = (window_mean(time, values, tail) for values in (supply, current, rfout))
+
+    if abs(final_current - operating_current) > SETTLING_BAND * operating_current:
+        raise MeasError(
+            f"{path}: supply current settles at {final_current * 1e3:.4g} mA, not within "
+            f"{SETTLING_BAND:.0%} of the operating point's {operating_current * 1e3:.4g} mA"
+        )
+    if not RFOUT_RANGE[0] <= final_rfout <= RFOUT_RANGE[1]:
+        raise MeasError(f"{path}: rfout settles at {final_rfout:.4g} V, outside {RFOUT_RANGE[0]:g} to {RFOUT_RANGE[1]:g} V")
+    last = time >= tail
+    for name, values, final in (("supply current", current, final_current), ("rfout", rfout, final_rfout)):
+        if np.max(np.abs(values[last] - final)) > FLATNESS * abs(final):
+            raise MeasError(f"{path}: {name} is not flat over the last tenth of the record")
+
+    after = time >= edge
+    outside = np.flatnonzero(
+        after
+        & ((np.abs(current - final_current) > SETTLING_BAND * final_current)
+           | (np.abs(rfout - final_rfout) > SETTLING_BAND * abs(final_rfout)))
+    )
+    if outside.size == 0:
+        raise MeasError(f"{path}: the edge did not start the macro")
+    index = int(outside[-1])
+    settled = max(reentry(time, current, final_current, index), reentry(time, rfout, final_rfout, index))
+    return (settled - edge) * 1e6, final_supply * final_current * 1e3
 
 
 def model_card(parameters):
@@ -176,22 +287,27 @@ def model_bench(directory, header, netlist, vdd):
     transistors = directory / "transistors"
     fields = dict(header=header, netlist=netlist)
     simulate("transistor_small", transistors, **fields)
-    simulate("transistor_tones", transistors, **fields)
+    saved, follower = follower_probe(netlist)
+    simulate("transistor_tones", transistors, saved=saved, follower=follower, **fields)
     simulate("transistor_wake", transistors, **fields)
 
     parameters, rfin_per_emf = small_signal(
         transistors / "op.raw", transistors / "ac.raw", transistors / "output.raw", transistors / "noise.raw"
     )
     cubic, angle, fit_intercept, input_current = cubic_term(
-        transistors / "tone_m40.raw", transistors / "tone_m33.raw", rfin_per_emf
+        transistors / "tone_m40.raw", transistors / "tone_m36.raw", rfin_per_emf
     )
-    if input_current > MAXIMUM_INPUT_CURRENT:
+    swing, bias = follower_swing(transistors / "tone_m36.raw")
+    if swing > FOLLOWER_SHARE * bias:
         raise MeasError(
-            f"the fit level drives {input_current * 1e3:.3g} mA peak into the input, more than "
-            f"{MAXIMUM_INPUT_CURRENT * 1e3:g} mA"
+            f"the fit level swings MF's current by {swing * 1e3:.3g} mA peak on its {bias * 1e3:.3g} mA, "
+            f"more than {FOLLOWER_SHARE:.0%} of its bias"
         )
+    _, _, level_intercept, _ = cubic_term(transistors / "tone_m40.raw", transistors / "tone_m30.raw", rfin_per_emf)
+    level_swing, _ = follower_swing(transistors / "tone_m30.raw")
     parameters.update(cubic=cubic, cubic_angle=angle, carrier_frequency=CARRIER)
-    transistor_wake, transistor_power = wake(transistors / "wake.raw")
+    operating_current = -operating_point(transistors / "op.raw")["i(vsup)"]
+    transistor_wake, transistor_power = wake(transistors / "wake.raw", operating_current)
     parameters["wake_time_constant"] = transistor_wake * 1e-6 / math.log(1 / SETTLING_BAND)
 
     model = directory / "model"
@@ -205,9 +321,10 @@ def model_bench(directory, header, netlist, vdd):
 
     transistor_gain = tone.tone_gain(transistors / "tone_m40.raw", CARRIER)
     model_gain = tone.tone_gain(model / "tone_m40.raw", CARRIER)
-    _, _, model_fit_intercept, _ = cubic_term(model / "tone_m40.raw", model / "tone_m33.raw", rfin_per_emf)
+    _, _, model_fit_intercept, _ = cubic_term(model / "tone_m40.raw", model / "tone_m36.raw", rfin_per_emf)
+    _, _, model_level_intercept, _ = cubic_term(model / "tone_m40.raw", model / "tone_m30.raw", rfin_per_emf)
     two_tone = dict(twotone.intercept(model / "twotone.raw", TWO_TONES, TWO_TONE_FRAME, TWO_TONE_SETTLE))
-    model_wake, model_power = wake(model / "wake.raw")
+    model_wake, model_power = wake(model / "wake.raw", operating_current)
     transistor_ac = dict(ac.figures(*ac.response(transistors / "ac.raw")))
     model_ac = dict(ac.figures(*ac.response(model / "ac.raw")))
 
@@ -227,6 +344,11 @@ def model_bench(directory, header, netlist, vdd):
         ("transistor_wake_us", transistor_wake),
         ("power_mw", model_power),
         ("transistor_power_mw", transistor_power),
+        ("follower_bias_ua", bias * 1e6),
+        ("fit_follower_swing_pct", 100 * swing / bias),
+        ("follower_swing_m30_pct", 100 * level_swing / bias),
+        ("transistor_iip3_m30_dbm", level_intercept),
+        ("single_tone_iip3_m30_dbm", model_level_intercept),
     ]
     return parameters, figures
 

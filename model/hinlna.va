@@ -4,12 +4,14 @@
 module hinlna(rfin, rfout, en, ibias, vdd, vss);
     inout rfin, rfout, en, ibias, vdd, vss;
     electrical rfin, rfout, en, ibias, vdd, vss;
-    electrical active, inner, noise, quadrature, pole;
+    electrical active, inner, noise, quadrature, pole, charge;
     branch (rfin, inner) series;
 
     // input impedance and bias
     parameter real input_resistance = 50 from (0:inf);
     parameter real input_inductance = 1.5n from [0:inf);
+    parameter real input_capacitance = 0 from [0:inf);
+    parameter real input_leak_resistance = 1k from (0:inf);
     parameter real input_bias = 0.65;
     parameter real ibias_resistance = 65k from (0:inf);
 
@@ -34,7 +36,7 @@ module hinlna(rfin, rfout, en, ibias, vdd, vss);
     parameter real enable_threshold = 0.5 from (0:1);
     parameter real enable_width = 20m from (0:inf);
 
-    real enable, signal, envelope, third_order;
+    real enable, signal, envelope, third_order, leak;
 
     analog begin
         // enable state
@@ -43,7 +45,12 @@ module hinlna(rfin, rfout, en, ibias, vdd, vss);
         I(active) <+ ddt(wake_time_constant * V(active));
 
         // input
-        V(series) <+ input_resistance * I(series) + ddt(input_inductance * I(series));
+        V(series) <+ input_resistance * I(series) + ddt(input_inductance * I(series)) + V(charge);
+
+        // series capacitor with its leak across it, so that rfin keeps its dc
+        // level behind the bench's coupling capacitor; 0 leaves it out
+        leak = input_capacitance > 0 ? input_leak_resistance : 0;
+        I(charge) <+ V(charge) + ddt(leak * input_capacitance * V(charge)) - leak * I(series);
         V(inner, vss) <+ input_bias * V(active);
         I(ibias, vss) <+ V(ibias, vss) / ibias_resistance;
         V(noise) <+ white_noise(input_noise * input_noise, "input");

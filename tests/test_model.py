@@ -3,7 +3,7 @@ import math
 import pytest
 
 from conftest import simulate
-from meas.model import cubic_term
+from meas.model import cubic_term, follower_probe, follower_swing
 from meas.raw import MeasError
 
 SOURCE = 50.0
@@ -65,3 +65,39 @@ def test_input_current_at_the_fit_level(loops):
 def test_levels_given_the_wrong_way_round_are_refused(loops):
     with pytest.raises(MeasError, match="not above"):
         cubic_term(loops / "follower_m33.raw", loops / "follower_m40.raw", RFIN_PER_EMF)
+
+
+def test_follower_swing_in_the_frames_only(tmp_path):
+    simulate("follower.sp", tmp_path)
+    swing, bias = follower_swing(tmp_path / "follower.raw")
+    assert bias == pytest.approx(5e-4, rel=1e-3)
+    assert swing == pytest.approx(2e-4, rel=1e-3)
+
+
+def test_follower_current_that_is_not_positive_is_refused(tmp_path):
+    simulate("follower.sp", tmp_path)
+    with pytest.raises(MeasError, match="is not positive"):
+        follower_swing(tmp_path / "reversed.raw")
+
+
+def test_follower_fingers_are_found_by_their_gate(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        "* hinlna_fb, extracted by Magic\n"
+        ".subckt hinlna_core rfin out vbp vcas vdda vss\n"
+        "X0 x rfin vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n"
+        ".ends hinlna_core\n"
+        ".subckt hinlna_fb out fs fbk rfin vdda vss\n"
+        "X0 vdda out fs fs sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15\n"
+        "X7 fs out vdda fs sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15\n"
+        "X8 fs vss vss sky130_fd_pr__res_high_po_5p73 l=22\n"
+        ".ends hinlna_fb\n"
+    )
+    saved, total = follower_probe(netlist)
+    names = [f"@m.xdut.xopen.xfb.{name}.msky130_fd_pr__nfet_01v8_lvt[id]" for name in ("x0", "x7")]
+    assert saved == " ".join(names)
+    assert total == " + ".join(names)
+
+    netlist.write_text(netlist.read_text().replace("fs out vdda", "fs rfin vdda").replace("vdda out fs", "vdda rfin fs"))
+    with pytest.raises(MeasError, match="no transistor with its gate on out"):
+        follower_probe(netlist)

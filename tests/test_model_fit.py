@@ -4,7 +4,7 @@ import pytest
 
 import meas.model
 from conftest import simulate
-from meas.model import CARRIER, small_signal
+from meas.model import CARRIER, LEAK_RESISTANCE, input_branch, small_signal
 from meas.raw import MeasError
 from test_raw import damaged_files
 
@@ -28,7 +28,7 @@ IDEAL = dict(
 NOISE_RESISTANCE = 40.0
 INPUT_NOISE = math.sqrt(4 * 1.380649e-23 * 300.15 * NOISE_RESISTANCE)
 
-EXPECTED = dict(IDEAL, input_noise=INPUT_NOISE)
+EXPECTED = dict(IDEAL, input_noise=INPUT_NOISE, input_capacitance=0, input_leak_resistance=LEAK_RESISTANCE)
 
 # port of the bench
 SOURCE = 50.0
@@ -83,12 +83,51 @@ def test_rfin_per_emf_from_the_port(ideal_fit):
     assert ratio == pytest.approx(rfin_per_emf(), rel=1e-3)
 
 
-def test_capacitive_input_is_refused(tmp_path_factory):
+def series_branch(resistance, inductance, capacitance):
+    omega = 2 * math.pi * CARRIER
+    branch = resistance + 1j * omega * inductance
+    if capacitance > 0:
+        branch += LEAK_RESISTANCE / (1 + 1j * omega * LEAK_RESISTANCE * capacitance)
+    return branch
+
+
+def test_capacitive_input_is_fitted_with_a_series_capacitor(tmp_path_factory):
     # 5 pF across the inductance puts its resonance near 1.77 GHz, so the
     # input is capacitive at the carrier
     directory = run_deck(tmp_path_factory, "capacitive", tank_capacitance=5e-12)
-    with pytest.raises(MeasError, match="not a resistance with an inductance"):
-        fit(directory)
+    parameters, _ = fit(directory)
+    omega = 2 * math.pi * CARRIER
+    inductive = 1j * omega * IDEAL["input_inductance"]
+    expected = IDEAL["input_resistance"] + inductive / (1 - omega**2 * IDEAL["input_inductance"] * 5e-12)
+    assert expected.imag < 0
+    assert parameters["input_inductance"] == 0
+    assert parameters["input_capacitance"] > 0
+    branch = series_branch(parameters["input_resistance"], 0, parameters["input_capacitance"])
+    assert abs(branch - expected) < 1e-3 * abs(expected)
+
+
+@pytest.mark.parametrize("impedance", [170 - 7j, 68 - 40j, 50.4 - 0.01j, 45 + 12j, 80 + 0j])
+def test_input_branch_gives_the_impedance_back(impedance):
+    resistance, inductance, capacitance = input_branch(impedance, 2 * math.pi * CARRIER)
+    assert resistance > 0 and inductance >= 0 and capacitance >= 0
+    assert (capacitance > 0) == (impedance.imag < 0)
+    assert (inductance > 0) == (impedance.imag > 0)
+    assert series_branch(resistance, inductance, capacitance) == pytest.approx(impedance, rel=1e-9, abs=1e-9)
+
+
+def test_capacitor_carries_the_current_and_not_its_leak():
+    # 170 - j7 Ohm, the replica fault's input at ss_hot, wants about 9.3 pF
+    _, _, capacitance = input_branch(170 - 7j, 2 * math.pi * CARRIER)
+    assert capacitance == pytest.approx(1 / (2 * math.pi * CARRIER * 7), rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "impedance, message",
+    [(-5 + 3j, "no positive resistance"), (20 - 600j, "too capacitive"), (0.01 - 100j, "leaves no resistance")],
+)
+def test_input_that_no_branch_holds_is_refused(impedance, message):
+    with pytest.raises(MeasError, match=message):
+        input_branch(impedance, 2 * math.pi * CARRIER)
 
 
 def test_non_inverting_gain_is_refused(tmp_path_factory):

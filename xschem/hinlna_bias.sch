@@ -5,15 +5,17 @@ V {}
 S {}
 E {}
 T {reference and replica} -60 -780 0 0 0.4 0.4 {}
-T {10 uA reference diode
-long for matching} 120 240 0 0 0.3 0.3 {}
-T {m1 over 40, 75 uA} 720 170 0 0 0.3 0.3 {}
+T {10 uA reference diode, two 1 um
+fingers among m1r's eighteen} 120 240 0 0 0.3 0.3 {}
+T {eighteen 1 um fingers interleaved
+with mnd, 87 uA at tt drawn} 720 170 0 0 0.3 0.3 {}
 T {m2 over 40} 720 -130 0 0 0.3 0.3 {}
-T {40 times r1, so mp
-carries 3 mA less
+T {ten units of r1's size in series,
+40 times r1, 27.8 kOhm at tt,
+so mp carries 3 mA less
 the r1 share} 320 -300 0 0 0.3 0.3 {}
 T {mp over 46, so m1 takes
-3.0 mA at tt} 720 -430 0 0 0.3 0.3 {}
+about 3 mA} 720 -430 0 0 0.3 0.3 {}
 T {cascode gate} 1000 -780 0 0 0.4 0.4 {}
 T {about 10 uA into
 the cascode stack} 1220 -430 0 0 0.3 0.3 {}
@@ -68,9 +70,6 @@ N 560 -100 520 -100 {lab=vcas}
 N 600 -100 660 -100 {lab=vss}
 N 600 -70 600 80 {lab=xr}
 N 600 80 600 170 {lab=xr}
-N 200 -280 200 -640 {lab=vdda}
-N 180 -250 120 -250 {lab=vss}
-N 200 -220 200 80 {lab=xr}
 N 200 80 420 80 {lab=xr}
 N 420 80 600 80 {lab=xr}
 N 600 -430 600 -640 {lab=vdda}
@@ -165,6 +164,27 @@ N 1950 400 2350 400 {lab=vss}
 N 2350 400 2750 400 {lab=vss}
 N 2750 400 4000 400 {lab=vss}
 N 4000 400 4300 400 {lab=vss}
+N 200 -640 200 -630 {lab=vdda}
+N 180 -600 160 -600 {lab=vss}
+N 200 -570 200 -560 {lab=rr1}
+N 180 -530 160 -530 {lab=vss}
+N 200 -500 200 -490 {lab=rr2}
+N 180 -460 160 -460 {lab=vss}
+N 200 -430 200 -420 {lab=rr3}
+N 180 -390 160 -390 {lab=vss}
+N 200 -360 200 -350 {lab=rr4}
+N 180 -320 160 -320 {lab=vss}
+N 200 -290 200 -280 {lab=rr5}
+N 180 -250 160 -250 {lab=vss}
+N 200 -220 200 -210 {lab=rr6}
+N 180 -180 160 -180 {lab=vss}
+N 200 -150 200 -140 {lab=rr7}
+N 180 -110 160 -110 {lab=vss}
+N 200 -80 200 -70 {lab=rr8}
+N 180 -40 160 -40 {lab=vss}
+N 200 -10 200 0 {lab=rr9}
+N 180 30 160 30 {lab=vss}
+N 200 60 200 80 {lab=xr}
 C {devices/iopin.sym} -300 -640 0 1 {name=p1 lab=vdda}
 C {devices/iopin.sym} -300 400 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 140 0 0 {name=p3 lab=ibias}
@@ -176,7 +196,7 @@ C {devices/opin.sym} 4400 -240 0 0 {name=p8 lab=vcas}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 200 0 0 {name=MND
 W=2
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,9 +208,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 200 0 0 {name=M1R
-W=15
+W=18
 L=0.5
-nf=3
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -214,13 +234,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
-}
-C {sky130_fd_pr/res_high_po.sym} 200 -250 2 1 {name=R1R
-W=1.41
-L=118.8
-model=res_high_po
-spiceprefix=X
-mult=1
 }
 C {sky130_fd_pr/pfet_01v8.sym} 580 -400 0 0 {name=MPD
 W=4.31
@@ -409,7 +422,6 @@ C {devices/lab_pin.sym} 520 200 0 0 {name=p10 lab=ibias}
 C {devices/lab_pin.sym} 660 200 0 1 {name=p11 lab=vss}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=p12 lab=vcas}
 C {devices/lab_pin.sym} 660 -100 0 1 {name=p13 lab=vss}
-C {devices/lab_pin.sym} 120 -250 0 0 {name=p14 lab=vss}
 C {devices/lab_wire.sym} 420 80 0 0 {name=p15 lab=xr}
 C {devices/lab_pin.sym} 660 -400 0 1 {name=p16 lab=vdda}
 C {devices/lab_pin.sym} 680 -200 0 1 {name=p17 lab=vbp}
@@ -460,3 +472,92 @@ C {devices/lab_pin.sym} 2830 -300 0 1 {name=p60 lab=vbp}
 C {devices/lab_pin.sym} 2670 -200 0 0 {name=p61 lab=pd}
 C {devices/lab_pin.sym} 2810 -200 0 1 {name=p62 lab=vss}
 C {devices/lab_pin.sym} 2830 -100 0 1 {name=p63 lab=vdda}
+C {sky130_fd_pr/res_high_po.sym} 200 -600 2 1 {name=R1R1
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 -600 0 0 {name=p70 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 -530 2 1 {name=R1R2
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 -530 0 0 {name=p71 lab=vss}
+C {devices/lab_wire.sym} 200 -565 0 0 {name=p81 lab=rr1}
+C {sky130_fd_pr/res_high_po.sym} 200 -460 2 1 {name=R1R3
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 -460 0 0 {name=p72 lab=vss}
+C {devices/lab_wire.sym} 200 -495 0 0 {name=p82 lab=rr2}
+C {sky130_fd_pr/res_high_po.sym} 200 -390 2 1 {name=R1R4
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 -390 0 0 {name=p73 lab=vss}
+C {devices/lab_wire.sym} 200 -425 0 0 {name=p83 lab=rr3}
+C {sky130_fd_pr/res_high_po.sym} 200 -320 2 1 {name=R1R5
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 -320 0 0 {name=p74 lab=vss}
+C {devices/lab_wire.sym} 200 -355 0 0 {name=p84 lab=rr4}
+C {sky130_fd_pr/res_high_po.sym} 200 -250 2 1 {name=R1R6
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 -250 0 0 {name=p75 lab=vss}
+C {devices/lab_wire.sym} 200 -285 0 0 {name=p85 lab=rr5}
+C {sky130_fd_pr/res_high_po.sym} 200 -180 2 1 {name=R1R7
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 -180 0 0 {name=p76 lab=vss}
+C {devices/lab_wire.sym} 200 -215 0 0 {name=p86 lab=rr6}
+C {sky130_fd_pr/res_high_po.sym} 200 -110 2 1 {name=R1R8
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 -110 0 0 {name=p77 lab=vss}
+C {devices/lab_wire.sym} 200 -145 0 0 {name=p87 lab=rr7}
+C {sky130_fd_pr/res_high_po.sym} 200 -40 2 1 {name=R1R9
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 -40 0 0 {name=p78 lab=vss}
+C {devices/lab_wire.sym} 200 -75 0 0 {name=p88 lab=rr8}
+C {sky130_fd_pr/res_high_po.sym} 200 30 2 1 {name=R1R10
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 160 30 0 0 {name=p79 lab=vss}
+C {devices/lab_wire.sym} 200 -5 0 0 {name=p89 lab=rr9}

@@ -8,8 +8,8 @@ T {1.2 mA load, 46 times the replica,
 L = 0.15 for 0.06 V of headroom at ss_cold} 620 -380 0 0 0.3 0.3 {}
 T {cascode at 1.2 mA, pole above 10 GHz} 620 -140 0 0 0.3 0.3 {}
 T {gm 53 mS at 3.0 mA, 5 um fingers} 620 80 0 0 0.3 0.3 {}
-T {0.7 kOhm boost
-carries 1.8 mA of the 3.0 mA} 140 -220 0 0 0.3 0.3 {}
+T {0.68 kOhm boost in four units of
+the replica's r1r, carries 1.8 mA of the 3.0 mA} 140 -220 0 0 0.3 0.3 {}
 T {330 Ohm real part at out} 1220 -180 0 0 0.3 0.3 {}
 T {3 pF mos cap, inverted at the out dc level
 so rl carries no dc} 1220 -20 0 0 0.3 0.3 {}
@@ -96,13 +96,43 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 100 0 1 {name=p9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 2 1 {name=R1
-W=5.73
-L=11
+C {sky130_fd_pr/res_high_po.sym} 0 -200 2 1 {name=R1A
+W=1.41
+L=10.88
 model=res_high_po
 spiceprefix=X
 mult=1
 }
+C {sky130_fd_pr/res_high_po.sym} -120 -200 2 1 {name=R1B
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} -120 -230 0 0 {name=p40 lab=vdda}
+C {devices/lab_pin.sym} -120 -170 0 0 {name=p41 lab=x}
+C {devices/lab_pin.sym} -140 -200 0 0 {name=p42 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -240 -200 2 1 {name=R1C
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} -240 -230 0 0 {name=p43 lab=vdda}
+C {devices/lab_pin.sym} -240 -170 0 0 {name=p44 lab=x}
+C {devices/lab_pin.sym} -260 -200 0 0 {name=p45 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -360 -200 2 1 {name=R1D
+W=1.41
+L=10.88
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} -360 -230 0 0 {name=p46 lab=vdda}
+C {devices/lab_pin.sym} -360 -170 0 0 {name=p47 lab=x}
+C {devices/lab_pin.sym} -380 -200 0 0 {name=p48 lab=vss}
 C {devices/lab_pin.sym} -40 -200 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1080 -160 2 1 {name=RL
 W=5.73

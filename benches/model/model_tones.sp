@@ -1,4 +1,4 @@
-hinlna model: single tones at 2.44 ghz, -40 and -33 dbm, and two tones at 2.430 and 2.450 ghz, -30 dbm each
+hinlna model: single tones at 2.44 ghz, -40, -36 and -30 dbm, and two tones at 2.430 and 2.450 ghz, -30 dbm each
 .control
 pre_osdi ${osdi}
 .endc
@@ -21,10 +21,14 @@ ren drive en 1k
 .control
 tran 0.5p 35n 0 1p
 write tone_m40.raw v(src) v(port) v(rfin) v(rfout)
-alterparam emf=14.159m
+alterparam emf=10.024m
 reset
 tran 0.5p 35n 0 1p
-write tone_m33.raw v(src) v(port) v(rfin) v(rfout)
+write tone_m36.raw v(src) v(port) v(rfin) v(rfout)
+alterparam emf=20m
+reset
+tran 0.5p 35n 0 1p
+write tone_m30.raw v(src) v(port) v(rfin) v(rfout)
 
 * 20 ns to settle, then one 100 ns frame in which every tone and product falls on a bin
 alterparam emf=0

@@ -6,7 +6,7 @@ The noise figure misses the 5 dB row at ss_hot and ff_hot, and after the headroo
 Analysis
 --------
 
-A noise summary of the same deck at ss_hot (ngspice ``noise ... 1`` with the per-device totals, scaled so that they add up to F - 1 = 3.51 of the design before the decoupling change below) splits the excess noise as follows.
+ngspice's ``noise ... 1`` gives each device's output noise as a density in V/sqrt(Hz). Uncorrelated sources add in power, so each density is squared, divided by the squared total and scaled to F - 1. ``meas.noise_shares`` does this and refuses a run whose squared device densities do not add up to the total output noise. The table below comes from ``signoff sim benches/noise_shares.toml noise_shares --corner ss_hot`` on the drawn second cut (commit 8febe30, hinlna_core, hinlna_fb and hinlna_buf extracted), which reads NF 6.55 dB, F - 1 = 3.52.
 
 .. list-table::
    :header-rows: 1
@@ -14,23 +14,31 @@ A noise summary of the same deck at ss_hot (ngspice ``noise ... 1`` with the per
    * - device
      - share of F - 1
    * - M1
-     - 0.87
+     - 1.95
    * - MP
-     - 0.47
+     - 0.53
    * - MB
-     - 0.37
-   * - RF
-     - 0.29
-   * - M2
-     - 0.28
-   * - RL
-     - 0.27
-   * - MF
-     - 0.25
-   * - replica and decoupling on vbp and vcas (M1R, CBP, MPD, M2R, CCS)
      - 0.33
-   * - R1, RSB, RS and the rest
-     - 0.38
+   * - M2
+     - 0.23
+   * - MF
+     - 0.18
+   * - RF
+     - 0.11
+   * - RL
+     - 0.11
+   * - R1
+     - 0.029
+   * - RSB
+     - 0.017
+   * - replica and decoupling on vbp and vcas (hinlna_bias)
+     - 0.012
+   * - RS
+     - 0.010
+   * - enable block and header (hinlna_pdctl)
+     - 0.0004
+
+An earlier version of this table added the densities before scaling them to F - 1. That put 0.87 on M1 and 0.33 on the bias network, and it led to attempt 4 below. In power the bias network never held a share of that size.
 
 The row allows F - 1 = 2.16. M1's gate-referred noise is multiplied by the input factor \|1 + Rs/RF' + j w Cin Rs\|^2, near 1.9 with about 1 pF at rfin (200 fF pad, 30 fF wire, the gate of M1 and its Miller capacitance). The kit's LVT model gives a channel noise factor near 1.7 at L = 0.15 um, and gm falls from 53 mS at tt to 46 mS at ss_hot at the same 3 mA.
 
@@ -39,7 +47,7 @@ A sweep of the replica's M1R width at ss_hot (so that M1, and with it MP, carrie
 Attempts
 --------
 
-Each attempt was one change to the schematic, run with the noise and ac benches at tt, ss_hot and ff_hot.
+Each attempt was one change to the schematic, run with the noise and ac benches at tt, ss_hot and ff_hot. Attempts 1 to 3 are recorded one by one, with their commands, in "NF attempt 1: a wider M1", "NF attempt 2: a wider cascode" and "NF attempt 3: shorter feedback and load resistors".
 
 .. list-table::
    :header-rows: 1
@@ -71,3 +79,5 @@ Each attempt was one change to the schematic, run with the noise and ac benches 
      - yes
 
 The figures of attempts 1 to 3 are against 5.43 / 6.54 / 5.99 dB for the design they were tried on. The row stays open and is listed in signoff/pending with its best figure.
+
+Attempt 4 went after a bias share that was never there. It was chosen from the density sum, which gave the replica and decoupling 0.33 of F - 1. With the decoupling set back to its earlier size (W = 40 um in 4 fingers for CBP and CCS) on a copy of the drawn second cut, the same shares run reads F - 1 = 3.62 at ss_hot, with 0.061 on the bias network. The larger capacitors take that to 0.012, and the rest of the 0.10 that the attempt gained comes from MB, M2 and MP, whose input-referred noise falls slightly with the stiffer bias lines.

@@ -7,4 +7,4 @@ The cause is the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` (and ``..
 
 The well junctions now use ``hinlna_pw2dn`` and ``hinlna_ps2dn``, copies of the kit's two subcircuits without the ``rs`` line. ``make`` writes them into build/spice/hinlna_diodes.spice from the PDK with spice/norsdiode.awk, which fails if it finds no single ``rs`` line to drop, and every configuration includes that file. Every bench was run again on the corrected operating point.
 
-The ``settled`` bench keeps the check. It reads the supply current at the operating point and at the end of two wake runs whose largest steps are 1 ns and 10 ns, and the rows ``settled_step`` (at most 0.5%) and ``settled_op`` (at most 2%) hold them at every corner. On the second cut at tt (``signoff sim signoff/hinlna.toml settled --corner tt``) all three read 4.4953 mA with the copies. With the kit's own models put back into spice/hinlna.spice for one run, the same bench read 4.490 mA and 4.498 mA at the two steps and 4.509 mA at the operating point.
+The ``settled`` bench keeps the check. It reads the supply current at the operating point and at the end of two wake runs whose largest steps are 1 ns and 10 ns, and the rows ``settled_step`` and ``settled_op`` hold them at every corner, both at most 0.01%, so that the kit's models restored (the planted faults kit_diode_rs_step and kit_diode_rs_op) fail them. With the copies the design reads at most 3.1e-5% at tt. On the second cut at tt (``signoff sim signoff/hinlna.toml settled --corner tt``) all three read 4.4953 mA with the copies. With the kit's own models put back into spice/hinlna.spice for one run, the same bench read 4.490 mA and 4.498 mA at the two steps and 4.509 mA at the operating point.
