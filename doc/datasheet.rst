@@ -679,34 +679,48 @@ The rows and parts still open stand in signoff/pending:
    * - item
      - state and best figure
    * - nf
-     - 5.42 dB at tt, 6.55 dB at ss_hot and 5.99 dB at ff_hot against the 5 dB row, extracted, and 5.16 to 6.64 dB at five of the six crossings. The best of four recorded attempts reads 6.37 dB at ss_hot on the schematic and loses the match there (doc/notes/noise-hot.rst).
+     - 5.52 dB at tt, 6.72 dB at ss_hot and 6.04 dB at ff_hot against the 5 dB row, extracted with the gate resistance and the drawn wiring (results table). Out of reach: the three recorded attempts (NF attempt 1 to 3) read at best 6.37 dB at ss_hot on the schematic and lose the match there.
    * - iip3
-     - The model's two-tone reads -15.17 dBm at tt and -17.02 dBm at its worst, ss_cold, against the -10 dBm row (results table), and ``make twotone`` on the extracted transistors agrees within 0.3 dB (doc/linearity.rst). The best of three recorded attempts reads -10.26 dBm at tt on the schematic, with MF at twice its budget and MP's headroom lost (doc/linearity.rst).
+     - The model's two-tone reads -15.03 dBm at tt and -17.20 dBm at its worst, ss_cold, against the -10 dBm row (results table). On the second cut ``make twotone`` on the extracted transistors agreed with the model within 0.3 dB (doc/linearity.rst). Out of reach: the three recorded attempts (IIP3 attempt 1 to 3) read at best -10.26 dBm at tt on the schematic, with MF at twice its budget and MP's headroom lost.
+   * - model-replica-fault
+     - The model bench under replica_two_fingers stops at ss_cold and ff_cold, where the starved macro's gain lags by more than 90 degrees, which the one-pole model cannot hold. It completes at tt, ss_hot and ff_hot.
    * - fault-logic
      - Not built, because the macro has no clocked logic for it to live in.
 
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project before it runs the row that must fail.
+Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project before it runs the row that must fail. Every fault is caught in the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
 
    * - fault
      - slip
-     - row that fails
+     - row that fails, and the run
    * - header_stuck
-     - the header driver's input is labelled vss, so the header never turns on
-     - wake, 1.9 us at every corner, a lower bound (the macro never settles)
+     - the header driver's input is tied to vss in the schematic and in the drawn enable block, so the header never turns on
+     - wake, 1.9 us at every corner, a lower bound (the macro never settles); signoff/hinlna.toml
    * - replica_two_fingers
-     - the replica mirror M1R is drawn with two 5 um fingers instead of three, so MP and M1 are starved (M1 at about 2.1 mA at tt)
-     - s11, at tt, ss_cold, ss_hot and ff_cold
+     - the replica mirror M1R keeps twelve of its eighteen unit fingers, in the schematic and in the drawn bias block, so MP and M1 are starved
+     - s11, -4.73 dB at ss_hot and outside the row at two of the five corners; signoff/hinlna.toml
+   * - kit_diode_rs_step and kit_diode_rs_op
+     - the kit's pw2dn and ps2dn models are restored with their series resistance, which breaks ngspice's current balance at the well junctions
+     - settled_step, 0.46% at ss_cold, and settled_op, 0.40% at tt, both outside the row at every corner; signoff/hinlna.toml
    * - pwell_untied
      - the follower's p-well in hinlna_fb is left untied from its source
-     - the LVS of hinlna_fb (signoff/hinlna_fb.toml)
+     - the LVS of hinlna_fb; signoff/hinlna_fb.toml
+   * - nwell_untied
+     - the followers' n-well ring loses its tap to vdda in layout/draw.tcl, which leaves the deep n-well floating while DRC and LVS pass
+     - floating_wells, 1 at every corner; signoff/hinlna_fb.toml and hinlna_buf.toml
+   * - junction_stale
+     - the well junctions in spice/hinlna.spice are put back to the sizes of an earlier well
+     - well_junctions, 541% (fb) and 1641% (buf); signoff/hinlna_fb.toml and hinlna_buf.toml
+   * - out_load_low
+     - the wire load on ``out`` in spice/hinlna.spice falls from 8 fF to 3 fF
+     - the wiring test, tests/test_wiring.py, which reports ``out`` short
 
-The replica fault moves the model's fitted figures. The figures with the fault come from the ``model`` bench run on a copy of the project with the patch applied (``signoff sim signoff/hinlna.toml model --corner tt``, outside CI), and those as designed from the same bench in the sign-off run.
+The replica fault moves the model's fitted figures. The figures below, with the fault and as designed, come from the ``model`` bench run at tt on the second cut, before the replica was redrawn on unit fingers (``signoff sim signoff/hinlna.toml model --corner tt``, outside CI), and were not repeated on the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -733,7 +747,7 @@ The replica fault moves the model's fitted figures. The figures with the fault c
      - 0.013
      - 0.0004
 
-At ss_hot the starved macro's input reads 170.39 - j7.23 Ohm at 2.44 GHz, and the model now fits it with a series capacitance of 9.03 pF (gain error 0.0037 dB, S11 -4.83 dB against the transistors' -4.65 dB). The bench completes under the fault at tt, ss_hot and ff_hot. At ss_cold and ff_cold it still stops, because the starved macro's gain lags by 90.6 and 94.8 degrees, which one pole cannot hold, and this stands in signoff/pending. These runs were made on a copy of the project with the patch applied, before the replica was redrawn on unit fingers. Under the fault the ac bench on the same copy (``signoff sim signoff/hinlna.toml ac``) reads S11 of -7.58, -5.91, -4.65, -6.75 and -10.22 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, and gain of 11.15, 11.84, 10.77, 6.09 and 10.68 dB.
+At ss_hot the starved macro's input reads 170.39 - j7.23 Ohm at 2.44 GHz, and the model now fits it with a series capacitance of 9.03 pF (gain error 0.0037 dB, S11 -4.83 dB against the transistors' -4.65 dB). The bench completes under the fault at tt, ss_hot and ff_hot. At ss_cold and ff_cold it still stops, because the starved macro's gain lags by 90.6 and 94.8 degrees, which one pole cannot hold, and this stands in signoff/pending. These runs were made on a copy of the project with the patch applied, before the replica was redrawn on unit fingers. On the second cut the ac bench under the fault (``signoff sim signoff/hinlna.toml ac``) read S11 of -7.58, -5.91, -4.65, -6.75 and -10.22 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, and gain of 11.15, 11.84, 10.77, 6.09 and 10.68 dB. On the drawn macro the sign-off run's fault check reads S11 of -4.73 dB at ss_hot under the fault.
 
 Rows out of reach
 -----------------
@@ -741,7 +755,7 @@ Rows out of reach
 Noise figure
 ~~~~~~~~~~~~
 
-NF at ss_hot is set by M1's transconductance at 3 mA (46 mS at ss_hot against 53 mS at tt) and by about 1 pF at rfin, whose input factor multiplies M1's gate-referred noise. A sweep of M1's current at ss_hot on the schematic, recorded in doc/notes/noise-hot.rst, shows what the row would cost. The current was raised first by widening the replica's M1R, which raises MP's current too, and then with R1 shortened as well, so that the extra current bypasses MP.
+The sign-off run reads NF of 6.72 dB at ss_hot on the drawn macro, 0.17 dB above the second cut, which the gate resistance and the drawn wiring account for. The analysis below was made on the second cut. NF at ss_hot is set by M1's transconductance at 3 mA (46 mS at ss_hot against 53 mS at tt) and by about 1 pF at rfin, whose input factor multiplies M1's gate-referred noise. A sweep of M1's current at ss_hot on the schematic, recorded in doc/notes/noise-hot.rst, shows what the row would cost. The current was raised first by widening the replica's M1R, which raises MP's current too, and then with R1 shortened as well, so that the extra current bypasses MP.
 
 .. list-table::
    :header-rows: 1

@@ -185,7 +185,7 @@ The plan was reviewed before design work against the requirements, by working co
    * - R35
      - The repairs spend the S11 margin at ss_hot that the low-gain mode's allowance came from.
      - medium
-     - The macro is drawn first and its wiring extracted. S11 at ss_hot reads -9.50 dB with the drawn wiring and the gate resistance.
+     - The macro is drawn first and its wiring extracted. S11 at ss_hot reads -9.45 dB with the drawn wiring and the gate resistance in the sign-off run, 0.21 dB less than the second cut's -9.66 dB.
      - The s11 row of signoff/hinlna.toml at ss_hot.
    * - R36
      - Stored plate charge, not switch injection, sets the first lg edge after a power-down.

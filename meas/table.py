@@ -36,6 +36,7 @@ LABELS = {
     "settled_step": "settled current, 1 and 10 ns steps",
     "settled_op": "settled current against the operating point",
     "mp_headroom": "MP's Vds above Vdsat",
+    "vbp_disable": "lowest vbp after en falls",
 }
 
 
@@ -78,6 +79,12 @@ def configuration(path, seen=()):
     return merged
 
 
+class Drawn(list):
+    """Names of the drawn cells; every is true when no cell is left on its schematic."""
+
+    every = False
+
+
 def drawn_cells(config):
     """Cells that are simulated from their layouts, in the configuration's order."""
     library = config.get("library", {})
@@ -88,6 +95,8 @@ def drawn_cells(config):
         keys = {**library, **entries.get(name, {})}
         if keys.get("layout") or keys.get("extracted"):
             drawn.append(name)
+    drawn = Drawn(drawn)
+    drawn.every = bool(names) and len(drawn) == len(names)
     return drawn
 
 
@@ -115,7 +124,8 @@ def read_values(path):
             raise MeasError(f"{path}: line {number}, {row} at {where} is not a number ({text})") from None
         if not math.isfinite(value):
             raise MeasError(f"{path}: line {number}, {row} at {where} is not a finite number ({text})")
-        if netlist not in ("layout", "schematic"):
+        # signoff writes configured when every cell is simulated as its configuration names it
+        if netlist not in ("layout", "schematic", "configured"):
             raise MeasError(f"{path}: line {number}, {row} at {where} has an unknown netlist {netlist!r}")
         parsed.append((number, row, where, value, unit, netlist))
     return parsed
@@ -253,7 +263,9 @@ def listing(names):
 
 
 def note(drawn):
-    if drawn:
+    if drawn and getattr(drawn, "every", False):
+        extracted = f"A figure marked extracted was simulated with {listing(drawn)} from their layouts."
+    elif drawn:
         extracted = (
             f"A figure marked extracted was simulated with {listing(drawn)} from "
             f"{'its layout' if len(drawn) == 1 else 'their layouts'} and the other cells on their schematics."

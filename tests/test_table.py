@@ -76,6 +76,12 @@ UNDRAWN = """
 cells = ["hinlna_core", "hinlna_bias"]
 """
 
+ALL_DRAWN = """
+[library]
+cells = ["hinlna_core", "hinlna_bias"]
+layout = "build/layout/{cell}.gds"
+"""
+
 LABELS = {
     "gain": "gain at 2.44 GHz (dB)",
     "s11": "S11, 2.40 to 2.48 GHz (dB)",
@@ -205,6 +211,15 @@ def test_marks(project, cells, netlist, mark):
     assert found["IIP3 at 2.44 GHz (dBm)"]["mark"] == "model"
     readme = (project / "README.md").read_text()
     assert ("A figure marked extracted was simulated with hinlna_core from its layout" in readme) == (cells == DRAWN)
+
+
+def test_every_cell_drawn(project):
+    (project / "hinlna.toml").write_text(f'include = "{project / "hinlna.limits.toml"}"\n' + ALL_DRAWN)
+    found = table(project, values(("gain", "dB", [11, 12, 13, 14, 15]), netlist="configured"))
+    assert found[LABELS["gain"]]["mark"] == "extracted"
+    readme = (project / "README.md").read_text()
+    assert "simulated with hinlna_core and hinlna_bias from their layouts. " in readme
+    assert "on their schematics" not in readme
 
 
 def test_outputs(project):

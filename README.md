@@ -23,36 +23,37 @@ All five leaves and the macro are drawn, and every bench of the macro runs on th
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst | where | mark | met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | at least 10 | 14.62 | 14.83 | 13.62 | 14.77 | 14.09 | 13.62 | ss_hot | extracted | yes |
-| gain at 2.44 GHz over 10 mismatch samples (dB) | at least 10 | 14.22 to 15.41 |  |  |  |  | 14.22 | tt sample 8 | extracted | yes |
-| S11, 2.40 to 2.48 GHz (dB) | at most -8 | -18.39 | -13.61 | -9.655 | -17.39 | -33.78 | -9.655 | ss_hot | extracted | yes |
-| S11, 2.40 to 2.48 GHz, stretch goal (dB) | at most -10 | -18.39 | -13.61 | -9.655 | -17.39 | -33.78 | -9.655 | ss_hot | extracted | no (stretch) |
-| NF at 2.44 GHz (dB) | at most 5 | 5.424 | 4.459 | 6.549 | 4.241 | 5.989 | 6.549 | ss_hot | extracted | no |
-| IIP3 at 2.44 GHz (dBm) | at least -10 | -15.17 | -17.02 | -15.73 | -14.25 | -13.37 | -17.02 | ss_cold | model | no |
-| IIP3 at 2.44 GHz, stretch goal (dBm) | at least -6 | -15.17 | -17.02 | -15.73 | -14.25 | -13.37 | -17.02 | ss_cold | model | no (stretch) |
-| supply power, settled (mW) | at most 17 at tt | 8.101 |  |  |  |  | 8.101 | tt | extracted | yes |
-| power-down current (uA) | at most 2 | 0.0009478 | 2.210e-05 | 0.002174 | 0.0004530 | 0.2446 | 0.2446 | ff_hot | extracted | yes |
-| wake-up time (us) | at most 1 | 0.1577 | 0.1354 | 0.1822 | 0.1303 | 0.1711 | 0.1822 | ss_hot | extracted | yes |
-| tone gain at typical, lowest of 2.40, 2.44 and 2.48 GHz (dB) | at least 10 at tt | 14.53 |  |  |  |  | 14.53 | tt | extracted | yes |
-| tone gain, lowest of 2.40, 2.44 and 2.48 GHz (dB) | at least 10 | 14.53 | 14.72 | 13.51 | 14.70 | 14.02 | 13.51 | ss_hot | extracted | yes |
-| loop phase margin (deg) | at least 45 | 104.0 | 97.77 | 114.7 | 99.37 | 116.7 | 97.77 | ss_cold | extracted | yes |
-| loop gain margin (dB) | at least 10 | 15.54 | 14.37 | 16.71 | 15.02 | 17.46 | 14.37 | ss_cold | extracted | yes |
-| start-up after the supply ramp (us) | at most 10 | 0.9661 | 0.9652 | 0.9741 | 0.9725 | 0.9684 | 0.9741 | ss_hot | extracted | yes |
-| model gain error at 2.44 GHz (dB) | at most 0.5 | 0.01277 | 0.01559 | 0.004868 | 0.01562 | 0.008625 | 0.01562 | ff_cold | model | yes |
-| settled current, 1 and 10 ns steps (%) | at most 0.5 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | tt | extracted | yes |
-| settled current against the operating point (%) | at most 2 | 3.994e-07 | 8.623e-06 | 1.186e-05 | 1.671e-06 | 2.505e-05 | 2.505e-05 | ff_hot | extracted | yes |
-| MP's Vds above Vdsat (V) | at least 0.05 at ss_cold |  | 0.05926 |  |  |  | 0.05926 | ss_cold | extracted | yes |
-| S11 over 30 mismatch samples (dB) | at most -8 | -21.02 to -15.36 |  |  |  |  | -15.36 | tt sample 28 | extracted | yes |
+| gain at 2.44 GHz (dB) | at least 10 | 14.80 | 14.72 | 13.59 | 15.19 | 14.37 | 13.59 | ss_hot | extracted | yes |
+| gain at 2.44 GHz over 10 mismatch samples (dB) | at least 10 | 14.51 to 15.39 |  |  |  |  | 14.51 | tt sample 1 | extracted | yes |
+| S11, 2.40 to 2.48 GHz (dB) | at most -8 | -18.88 | -13.03 | -9.453 | -15.49 | -28.53 | -9.453 | ss_hot | extracted | yes |
+| S11, 2.40 to 2.48 GHz, stretch goal (dB) | at most -10 | -18.88 | -13.03 | -9.453 | -15.49 | -28.53 | -9.453 | ss_hot | extracted | no (stretch) |
+| NF at 2.44 GHz (dB) | at most 5 | 5.525 | 4.648 | 6.717 | 4.271 | 6.039 | 6.717 | ss_hot | extracted | no |
+| IIP3 at 2.44 GHz (dBm) | at least -10 | -15.03 | -17.20 | -15.75 | -13.49 | -13.20 | -17.20 | ss_cold | model | no |
+| IIP3 at 2.44 GHz, stretch goal (dBm) | at least -6 | -15.03 | -17.20 | -15.75 | -13.49 | -13.20 | -17.20 | ss_cold | model | no (stretch) |
+| supply power, settled (mW) | at most 17 at tt | 8.369 |  |  |  |  | 8.369 | tt | extracted | yes |
+| power-down current (uA) | at most 2 | 0.001818 | 0.0008008 | 0.002946 | 0.001399 | 0.2457 | 0.2457 | ff_hot | extracted | yes |
+| wake-up time (us) | at most 1 | 0.1666 | 0.1453 | 0.1940 | 0.1364 | 0.1789 | 0.1940 | ss_hot | extracted | yes |
+| tone gain at typical, lowest of 2.40, 2.44 and 2.48 GHz (dB) | at least 10 at tt | 14.71 |  |  |  |  | 14.71 | tt | extracted | yes |
+| tone gain, lowest of 2.40, 2.44 and 2.48 GHz (dB) | at least 10 | 14.71 | 14.60 | 13.48 | 15.13 | 14.31 | 13.48 | ss_hot | extracted | yes |
+| loop phase margin (deg) | at least 45 | 102.4 | 97.62 | 113.9 | 97.20 | 114.4 | 97.20 | ff_cold | extracted | yes |
+| loop gain margin (dB) | at least 10 | 15.33 | 14.24 | 16.51 | 14.83 | 17.21 | 14.24 | ss_cold | extracted | yes |
+| start-up after the supply ramp (us) | at most 10 | 0.9629 | 1.000 | 0.9677 | 0.9726 | 0.9671 | 1.000 | ss_cold | extracted | yes |
+| model gain error at 2.44 GHz (dB) | at most 0.5 | 0.01226 | 0.01425 | 0.003826 | 0.01351 | 0.008192 | 0.01425 | ss_cold | model | yes |
+| settled current, 1 and 10 ns steps (%) | at most 0.01 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | tt | extracted | yes |
+| settled current against the operating point (%) | at most 0.01 | 3.111e-05 | 1.094e-07 | 5.805e-06 | 5.173e-06 | 1.181e-05 | 3.111e-05 | tt | extracted | yes |
+| MP's Vds above Vdsat (V) | at least 0.05 at ss_cold |  | 0.05900 |  |  |  | 0.05900 | ss_cold | extracted | yes |
+| S11 over 30 mismatch samples (dB) | at most -8 | -20.97 to -13.31 |  |  |  |  | -13.31 | tt sample 21 | extracted | yes |
+| lowest vbp after en falls (mV) | at least -100 | 4.960 | 4.698 | 8.390 | 2.885 | 3.877 | 2.885 | ff_cold | extracted | yes |
 
-A figure marked extracted was simulated with hinlna_core, hinlna_fb and hinlna_buf from their layouts and the other cells on their schematics. A figure marked model comes from the model bench.
+A figure marked extracted was simulated with hinlna_core, hinlna_fb, hinlna_buf, hinlna_bias and hinlna_pdctl from their layouts. A figure marked model comes from the model bench.
 
 Generated by `make results` from build/signoff/hinlna/spec/values.csv of `signoff run signoff/hinlna.toml`.
 
 <!-- end of results table -->
 
-The IIP3 rows are judged on the Verilog-A model model/hinlna.va, fitted at each corner from the extracted transistors by the `model` bench, and the model_gain row holds the model's gain to the transistors'. The model stands in for the macro in receiver-level simulations where the transistors are too slow, for example long two-tone or blocker records ahead of a mixer; doc/datasheet.rst gives its equations, its fitted parameters at each corner and its agreement with the transistors. On the extracted transistors the two-tone intercept is -15.33 dBm at tt and -17.06 dBm at ss_cold (`make twotone`, doc/linearity.rst), within 0.3 dB of the model. The stretch rows are S11 of -10 dB or better, missed at ss_hot, and IIP3 of -6 dBm or better, missed at every corner.
+The IIP3 rows are judged on the Verilog-A model model/hinlna.va, fitted at each corner from the extracted transistors by the `model` bench, and the model_gain row holds the model's gain to the transistors'. The model stands in for the macro in receiver-level simulations where the transistors are too slow, for example long two-tone or blocker records ahead of a mixer; doc/datasheet.rst gives its equations, its fitted parameters at each corner and its agreement with the transistors. On the second cut's extracted transistors the two-tone intercept was -15.33 dBm at tt and -17.06 dBm at ss_cold (`make twotone`, doc/linearity.rst), within 0.3 dB of the model; that run was not repeated on the drawn macro. The stretch rows are S11 of -10 dB or better, missed at ss_hot, and IIP3 of -6 dBm or better, missed at every corner.
 
-The planted faults are caught by the sign-off run. The header driver stuck off fails the wake row (1.9 us, a lower bound). The replica mirror M1R drawn with two fingers instead of three starves the core and fails the s11 row at four corners, and it moves the model's fitted figures (doc/datasheet.rst). A follower's p-well left untied from its source fails the LVS of hinlna_fb. The range crossings are in doc/crossings.rst.
+The planted faults are caught by the sign-off runs. The header driver stuck off fails the wake row (1.9 us, a lower bound). The replica mirror M1R with twelve of its eighteen unit fingers starves the core and fails the s11 row. The kit's well diodes with their series resistance fail both settled rows. A follower's p-well left untied fails the LVS of hinlna_fb, and an n-well ring left untied or stale junction sizes fail the wells rows of both followers. A wire load on out set below the drawn one fails the wiring test (tests/test_wiring.py). The range crossings are in doc/crossings.rst.
 
 | drawn block | area (um2) | configuration |
 |---|---|---|
