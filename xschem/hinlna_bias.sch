@@ -8,14 +8,14 @@ T {reference and replica} -60 -780 0 0 0.4 0.4 {}
 T {10 uA reference diode, two 1 um
 fingers among m1r's eighteen} 120 240 0 0 0.3 0.3 {}
 T {eighteen 1 um fingers interleaved
-with mnd, 87 uA at tt drawn} 720 170 0 0 0.3 0.3 {}
+with mnd, 89 uA at tt as drawn} 720 170 0 0 0.3 0.3 {}
 T {m2 over 40} 720 -130 0 0 0.3 0.3 {}
 T {ten units of r1's size in series,
 40 times r1, 27.8 kOhm at tt,
-so mp carries 3 mA less
+so mp carries m1's current less
 the r1 share} 320 -300 0 0 0.3 0.3 {}
 T {mp over 46, so m1 takes
-about 3 mA} 720 -430 0 0 0.3 0.3 {}
+3.15 mA at tt} 720 -430 0 0 0.3 0.3 {}
 T {cascode gate} 1000 -780 0 0 0.4 0.4 {}
 T {about 10 uA into
 the cascode stack} 1220 -430 0 0 0.3 0.3 {}
@@ -23,11 +23,11 @@ T {two vgs set vcas, so the
 cascode node tracks one vgs} 1220 -130 0 0 0.3 0.3 {}
 T {second vgs of the stack} 1220 170 0 0 0.3 0.3 {}
 T {decoupling caps} 1520 -780 0 0 0.4 0.4 {}
-T {about 8 pF from vbp to vdda,
-shorts replica noise at 2.4 GHz} 1680 -540 0 0 0.3 0.3 {}
+T {2.3 pF from vbp to vdda at tt, near
+threshold, shorts replica noise at 2.4 GHz} 1680 -540 0 0 0.3 0.3 {}
 T {about 2 pF on
 the sink gate} 1660 230 0 0 0.3 0.3 {}
-T {about 8 pF, cascode
+T {4.9 pF at tt, cascode
 gate at ac ground} 2010 230 0 0 0.3 0.3 {}
 T {power-down switches} 2250 -780 0 0 0.4 0.4 {}
 T {takes the reference

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {1.2 mA load, 46 times the replica,
+T {1.35 mA load at tt, 46 times the replica,
 L = 0.15 for 0.06 V of headroom at ss_cold} 620 -380 0 0 0.3 0.3 {}
-T {cascode at 1.2 mA, pole above 10 GHz} 620 -140 0 0 0.3 0.3 {}
-T {gm 53 mS at 3.0 mA, 5 um fingers} 620 80 0 0 0.3 0.3 {}
+T {cascode at 1.35 mA, pole above 10 GHz} 620 -140 0 0 0.3 0.3 {}
+T {gm 53 mS at 3 mA, 5 um fingers
+contacted at both ends} 620 80 0 0 0.3 0.3 {}
 T {0.68 kOhm boost in four units of
-the replica's r1r, carries 1.8 mA of the 3.0 mA} 140 -220 0 0 0.3 0.3 {}
+the replica's r1r, carries 1.80 mA of the 3.15 mA at tt} 140 -220 0 0 0.3 0.3 {}
 T {330 Ohm real part at out} 1220 -180 0 0 0.3 0.3 {}
 T {3 pF mos cap, inverted at the out dc level
 so rl carries no dc} 1220 -20 0 0 0.3 0.3 {}
