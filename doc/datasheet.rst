@@ -526,7 +526,7 @@ The replica tracks M1's current within the corners' spread of MP against its dio
 Behavioural model
 -----------------
 
-model/hinlna.va is a Verilog-A model of the macro for receiver-level simulation, where the transistors would be too slow for long records. ``make`` compiles it with OpenVAF into build/model/hinlna.osdi, which ngspice loads with ``pre_osdi``. It has the macro's six pins and holds the input impedance, the gain with one pole, a cubic term with its phase, the input-referred noise and the enable settling. Its parameters are fitted at each corner from the transistors of that corner, so a model card belongs to one corner.
+model/hinlna.va is a Verilog-A model of the macro for receiver-level simulation, where the transistors would be too slow for long records. ``make`` compiles it with OpenVAF into build/model/hinlna.osdi, which ngspice loads with ``pre_osdi``. It has the macro's six pins and holds the input impedance, the gain with one pole (or two equal poles), a cubic term with its phase, the input-referred noise and the enable settling. Its parameters are fitted at each corner from the transistors of that corner, so a model card belongs to one corner.
 
 The model is built from these equations, with :math:`a` the enable state, :math:`x` the signal at rfin and :math:`\omega_c` the carrier:
 
@@ -540,9 +540,9 @@ The model is built from these equations, with :math:`a` the enable state, :math:
 
    y = x + c \left(x^2 + x_q^2\right) \left(x \cos\varphi + x_q \sin\varphi\right)
 
-   \left(1 + \frac{s}{\omega_p}\right) v_p = -A\, a\, y
+   \left(1 + \frac{s}{\omega_p}\right) v_p = -A\, a\, y, \qquad \left(1 + \frac{s}{\omega_2}\right) v_2 = v_p
 
-   I_{out} = G_{out} \left(a V_{out} + v_p - V_{rfout}\right) - C_{out} \frac{dV_{rfout}}{dt}, \qquad I_{dd} = a I_q + G_{out} \left(a V_{out} + v_p - V_{rfout}\right)
+   I_{out} = G_{out} \left(a V_{out} + v_2 - V_{rfout}\right) - C_{out} \frac{dV_{rfout}}{dt}, \qquad I_{dd} = a I_q + G_{out} \left(a V_{out} + v_2 - V_{rfout}\right)
 
 For a tone of amplitude :math:`X` at rfin at the carrier, :math:`x^2 + x_q^2` is :math:`X^2` and :math:`x \cos\varphi + x_q \sin\varphi` is the tone turned by :math:`\varphi`, so the gain changes by the factor :math:`1 + c X^2 e^{j\varphi}`. The cubic term keeps the phase of the change, which on the transistors lies 70 to 100 degrees from the compressive direction (doc/linearity.rst), and its input intercept is :math:`1/\sqrt{c}` in rfin amplitude. The output current is drawn from vdd, so the mixer load's current is a supply current as it is on the transistors.
 
@@ -562,8 +562,8 @@ The ``model`` bench of signoff/hinlna.toml (meas/model.py, decks in benches/mode
      - the operating point, the output bias being the open-circuit level behind the output conductance
    * - ``output_conductance``, ``output_capacitance``
      - an ac run with 1 A into rfout and the source quiet, from the macro's own current
-   * - ``gain``, ``pole_frequency``
-     - the loaded gain from rfin to rfout at 2.44 GHz, referred to the open-circuit output through the output admittance and the measured load, whose phase sets the pole
+   * - ``gain``, ``pole_frequency``, ``second_pole_frequency``
+     - the loaded gain from rfin to rfout at 2.44 GHz, referred to the open-circuit output through the output admittance and the measured load, whose phase sets the pole. Where it lags by more than 90 degrees, two equal poles share it, and otherwise ``second_pole_frequency`` is 0 and :math:`v_2 = v_p`
    * - ``input_noise``
      - the output noise at 2.44 GHz from .noise with a noiseless source, over the loaded gain
    * - ``cubic``, ``cubic_angle``
@@ -571,7 +571,7 @@ The ``model`` bench of signoff/hinlna.toml (meas/model.py, decks in benches/mode
    * - ``wake_time_constant``
      - the transistors' wake-up time over ln 50, the 2% band of the wake bench
 
-The change is taken against the source EMF and not against rfin, because distortion in the follower MF also moves rfin and would cancel from rfout over rfin. MF carries 1.5 to 2.2 times the source current, because RF also charges the capacitance at rfin, so the bench reads MF's own channel current, summed over its extracted fingers, and fails if its swing at the fit level exceeds half of its bias. At -36 dBm it swings 29 to 36% over the corners. Where the fitted input reactance is negative, the input takes a series capacitance (``input_capacitance``, with 1 kOhm across it to keep rfin's DC level), so a slightly capacitive input no longer stops the fit. The bench also fails if the gain's phase does not fit one pole, or if any simulation fails.
+The change is taken against the source EMF and not against rfin, because distortion in the follower MF also moves rfin and would cancel from rfout over rfin. MF carries 1.5 to 2.2 times the source current, because RF also charges the capacitance at rfin, so the bench reads MF's own channel current, summed over its extracted fingers, and fails if its swing at the fit level exceeds half of its bias. At -36 dBm it swings 29 to 36% over the corners. Where the fitted input reactance is negative, the input takes a series capacitance (``input_capacitance``, with 1 kOhm across it to keep rfin's DC level), so a slightly capacitive input no longer stops the fit. The bench also fails if the gain's phase fits neither one pole nor two equal poles, or if any simulation fails.
 
 It then runs the fitted model in the same source and load: an ac run and .noise, the same single tones and one at -30 dBm, a two-tone at 2.430 and 2.450 GHz of -30 dBm each over a 100 ns frame after 20 ns, and the wake run. It prints ``model.gain_error_db``, the difference between the model's and the transistors' tone gain from rfin to rfout at -40 dBm, which the model_gain row holds to 0.5 dB, and ``model.iip3_dbm`` from the two-tone FFT, which the iip3 row judges. The tables below are written by ``make results`` from the model bench's runs, which their first line names.
 
@@ -682,8 +682,6 @@ The rows and parts still open stand in signoff/pending:
      - 5.52 dB at tt, 6.72 dB at ss_hot and 6.04 dB at ff_hot against the 5 dB row, extracted with the gate resistance and the drawn wiring (results table). Out of reach: the three recorded attempts (NF attempt 1 to 3) read at best 6.37 dB at ss_hot on the schematic and lose the match there.
    * - iip3
      - The model's two-tone reads -15.03 dBm at tt and -17.20 dBm at its worst, ss_cold, against the -10 dBm row (results table). On the second cut ``make twotone`` on the extracted transistors agreed with the model within 0.3 dB (doc/linearity.rst). Out of reach: the three recorded attempts (IIP3 attempt 1 to 3) read at best -10.26 dBm at tt on the schematic, with MF at twice its budget and MP's headroom lost.
-   * - model-replica-fault
-     - The model bench under replica_two_fingers stops at ss_cold and ff_cold, where the starved macro's gain lags by more than 90 degrees, which the one-pole model cannot hold. It completes at tt, ss_hot and ff_hot.
    * - fault-logic
      - Not built, because the macro has no clocked logic for it to live in.
 
@@ -747,7 +745,7 @@ The replica fault moves the model's fitted figures. The figures below, with the 
      - 0.013
      - 0.0004
 
-At ss_hot the starved macro's input reads 170.39 - j7.23 Ohm at 2.44 GHz, and the model now fits it with a series capacitance of 9.03 pF (gain error 0.0037 dB, S11 -4.83 dB against the transistors' -4.65 dB). The bench completes under the fault at tt, ss_hot and ff_hot. At ss_cold and ff_cold it still stops, because the starved macro's gain lags by 90.6 and 94.8 degrees, which one pole cannot hold, and this stands in signoff/pending. These runs were made on a copy of the project with the patch applied, before the replica was redrawn on unit fingers. On the second cut the ac bench under the fault (``signoff sim signoff/hinlna.toml ac``) read S11 of -7.58, -5.91, -4.65, -6.75 and -10.22 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, and gain of 11.15, 11.84, 10.77, 6.09 and 10.68 dB. On the drawn macro the sign-off run's fault check reads S11 of -4.73 dB at ss_hot under the fault.
+Under the fault the model bench completes at every corner on the drawn macro (``signoff sim signoff/hinlna.toml model --corner CORNER`` on a copy of the project with the patch applied, outside CI). The starved macro's gain lags by more than 90 degrees at ss_cold and ss_hot, so two equal poles are fitted there (2.33 and 2.44 GHz). The model's gain error reads 0.0037, 0.0038, 0.0030, 0.0010 and 0.0060 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its S11 -8.79, -6.04, -4.92, -13.17 and -13.55 dB against the transistors' -8.50, -5.82, -4.73, -12.71 and -13.12 dB. On the second cut the ac bench under the fault (``signoff sim signoff/hinlna.toml ac``) read S11 of -7.58, -5.91, -4.65, -6.75 and -10.22 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, and gain of 11.15, 11.84, 10.77, 6.09 and 10.68 dB. On the drawn macro the sign-off run's fault check reads S11 of -4.73 dB at ss_hot under the fault.
 
 Rows out of reach
 -----------------

@@ -165,8 +165,8 @@ The plan was reviewed before design work against the requirements, by working co
    * - R31
      - A slightly capacitive input (170 - j7 Ohm under the replica fault at ss_hot) made the model fit exit, so the model rows printed nothing.
      - low
-     - The model's input takes a series capacitance where the fitted reactance is negative.
-     - The model bench run under the replica fault.
+     - The model's input takes a series capacitance where the fitted reactance is negative, and the gain two equal poles where its phase lags by more than 90 degrees, as the starved macro's does at ss_cold and ss_hot.
+     - The model bench under the replica fault, which completes at every corner (datasheet, planted faults).
    * - R32
      - M2's guard ring had no metal tie, and the headroom bench repeated MP's size.
      - low

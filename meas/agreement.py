@@ -21,6 +21,7 @@ PARAMETERS = {
     "ibias_resistance": ("kOhm", 1e3, "resistance from ibias to vss"),
     "gain": ("V/V", 1, "unloaded voltage gain, inverting"),
     "pole_frequency": ("GHz", 1e9, "pole of the gain"),
+    "second_pole_frequency": ("GHz", 1e9, "second pole of the gain, 0 for none"),
     "output_conductance": ("mS", 1e-3, "output conductance"),
     "output_capacitance": ("fF", 1e-15, "output capacitance"),
     "output_bias": ("V", 1, "unloaded rfout bias when enabled"),

@@ -144,13 +144,18 @@ def small_signal(op_path, ac_path, output_path, noise_path):
         )
     model_output = output.real + 1j * omega * output_capacitance
 
-    # unloaded gain, inverting with one pole
+    # unloaded gain, inverting with one pole, or with two equal poles where it
+    # lags by more than 90 degrees, as the starved macro does at the cold corners
     load = at_carrier(sweep, "i(voutmeter)") / rfout
     loaded = rfout / rfin
     unloaded = -loaded * (model_output + load) / output.real
     angle = np.angle(unloaded)
-    if not -math.pi / 2 < angle < 0:
-        raise MeasError(f"{ac_path}: the gain's phase {math.degrees(angle):.1f} deg does not fit one pole")
+    if not -math.pi < angle < 0:
+        raise MeasError(
+            f"{ac_path}: the gain's phase {math.degrees(angle):.1f} deg does not fit one pole or two equal poles"
+        )
+    poles = 1 if angle > -math.pi / 2 else 2
+    pole_angle = angle / poles
 
     # noise voltage at rfin that gives the transistors' output noise
     noise_raw = read(noise_path)
@@ -165,8 +170,9 @@ def small_signal(op_path, ac_path, output_path, noise_path):
         "input_leak_resistance": LEAK_RESISTANCE,
         "input_bias": op["v(rfin)"],
         "ibias_resistance": op["v(ibias)"] / op["ibias"],
-        "gain": abs(unloaded) / math.cos(angle),
-        "pole_frequency": CARRIER / math.tan(-angle),
+        "gain": abs(unloaded) / math.cos(pole_angle) ** poles,
+        "pole_frequency": CARRIER / math.tan(-pole_angle),
+        "second_pole_frequency": CARRIER / math.tan(-pole_angle) if poles == 2 else 0.0,
         "output_conductance": output.real,
         "output_capacitance": output_capacitance,
         "output_bias": op["v(rfout)"] + op["load"] / output.real,

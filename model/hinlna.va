@@ -4,7 +4,7 @@
 module hinlna(rfin, rfout, en, ibias, vdd, vss);
     inout rfin, rfout, en, ibias, vdd, vss;
     electrical rfin, rfout, en, ibias, vdd, vss;
-    electrical active, inner, noise, quadrature, pole, charge;
+    electrical active, inner, noise, quadrature, pole, second, charge;
     branch (rfin, inner) series;
 
     // input impedance and bias
@@ -15,9 +15,11 @@ module hinlna(rfin, rfout, en, ibias, vdd, vss);
     parameter real input_bias = 0.65;
     parameter real ibias_resistance = 65k from (0:inf);
 
-    // rfin to the unloaded output: inverting, one pole
+    // rfin to the unloaded output: inverting, one pole, or two where the
+    // fitted phase lags by more than 90 degrees; 0 leaves the second out
     parameter real gain = 6 from (0:inf);
     parameter real pole_frequency = 3G from (0:inf);
+    parameter real second_pole_frequency = 0 from [0:inf);
     parameter real output_conductance = 20m from (0:inf);
     parameter real output_capacitance = 0 from [0:inf);
     parameter real output_bias = 0.56;
@@ -36,7 +38,7 @@ module hinlna(rfin, rfout, en, ibias, vdd, vss);
     parameter real enable_threshold = 0.5 from (0:1);
     parameter real enable_width = 20m from (0:inf);
 
-    real enable, signal, envelope, third_order, leak;
+    real enable, signal, envelope, third_order, leak, second_tau;
 
     analog begin
         // enable state
@@ -68,9 +70,12 @@ module hinlna(rfin, rfout, en, ibias, vdd, vss);
         // gain and pole
         I(pole) <+ V(pole) + gain * V(active) * (signal + third_order);
         I(pole) <+ ddt(V(pole) / (`M_TWO_PI * pole_frequency));
+        second_tau = second_pole_frequency > 0 ? 1 / (`M_TWO_PI * second_pole_frequency) : 0;
+        I(second) <+ V(second) - V(pole);
+        I(second) <+ ddt(second_tau * V(second));
 
         // output, fed from vdd so that the load current is a supply current
-        I(vdd, rfout) <+ output_conductance * (output_bias * V(active) + V(pole) - V(rfout, vss));
+        I(vdd, rfout) <+ output_conductance * (output_bias * V(active) + V(second) - V(rfout, vss));
         I(rfout, vss) <+ ddt(output_capacitance * V(rfout, vss));
         I(vdd, vss) <+ quiescent_current * V(active);
     end

@@ -15,6 +15,7 @@ PARAMETERS = [
     ("ibias_resistance", "kOhm", 1e3, 69.7),
     ("gain", "V/V", 1, 17.4),
     ("pole_frequency", "GHz", 1e9, 0.856),
+    ("second_pole_frequency", "GHz", 1e9, 0),
     ("output_conductance", "mS", 1e-3, 14.8),
     ("output_capacitance", "fF", 1e-15, 0),
     ("output_bias", "V", 1, 0.658),

@@ -28,7 +28,9 @@ IDEAL = dict(
 NOISE_RESISTANCE = 40.0
 INPUT_NOISE = math.sqrt(4 * 1.380649e-23 * 300.15 * NOISE_RESISTANCE)
 
-EXPECTED = dict(IDEAL, input_noise=INPUT_NOISE, input_capacitance=0, input_leak_resistance=LEAK_RESISTANCE)
+EXPECTED = dict(
+    IDEAL, input_noise=INPUT_NOISE, input_capacitance=0, input_leak_resistance=LEAK_RESISTANCE, second_pole_frequency=0
+)
 
 # port of the bench
 SOURCE = 50.0
@@ -45,7 +47,9 @@ def rfin_per_emf():
 
 def run_deck(factory, name, **changes):
     directory = factory.mktemp(name)
-    values = dict(IDEAL, tank_capacitance=0, noise_resistance=NOISE_RESISTANCE, polarity=-1, name="model_small")
+    # a second pole far above the carrier stands for none
+    values = dict(IDEAL, tank_capacitance=0, noise_resistance=NOISE_RESISTANCE, polarity=-1, name="model_small",
+                  second_pole=1e15)
     values.update(changes)
     simulate("model_small.sp", directory, **values)
     return directory
@@ -128,6 +132,15 @@ def test_capacitor_carries_the_current_and_not_its_leak():
 def test_input_that_no_branch_holds_is_refused(impedance, message):
     with pytest.raises(MeasError, match=message):
         input_branch(impedance, 2 * math.pi * CARRIER)
+
+
+def test_gain_lagging_beyond_one_pole_takes_two(tmp_path_factory):
+    # two equal poles at 1 GHz lag by 135 degrees at the carrier
+    directory = run_deck(tmp_path_factory, "two_poles", pole_frequency=1e9, second_pole=1e9)
+    parameters, _ = fit(directory)
+    assert parameters["pole_frequency"] == pytest.approx(1e9, rel=1e-3)
+    assert parameters["second_pole_frequency"] == pytest.approx(1e9, rel=1e-3)
+    assert parameters["gain"] == pytest.approx(IDEAL["gain"], rel=1e-3)
 
 
 def test_non_inverting_gain_is_refused(tmp_path_factory):

@@ -26,14 +26,17 @@ vinput inner vss dc ${input_bias}
 * adds to the controlling voltage and leaves rfin alone
 rnoise rfin sense ${noise_resistance}
 
-* gain and one pole at 1/(2 pi 1k cpole)
+* gain and one pole at 1/(2 pi 1k cpole), and a buffered second pole
 egain amplified vss sense inner {${polarity}*${gain}}
 rpole amplified pole 1k noisy=0
 cpole pole vss {1/(2*3.141592653589793*1000*${pole_frequency})}
+esecond buffered vss pole vss 1
+rsecond buffered second 1k noisy=0
+csecond second vss {1/(2*3.141592653589793*1000*${second_pole})}
 
-* output level plus the pole's signal, fed from vdd through the output conductance
+* output level plus the poles' signal, fed from vdd through the output conductance
 vlevel level vss dc ${output_bias}
-ebuffer open level pole vss 1
+ebuffer open level second vss 1
 goutput vdd rfout open rfout ${output_conductance}
 coutput rfout vss ${output_capacitance}
 
