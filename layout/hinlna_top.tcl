@@ -117,8 +117,6 @@ set core [put hinlna_core 0 $core_x $core_y]
 set out_x [lindex [centre [at $core $core_pins out]] 0]
 
 # buf mirrored left of out, fb right of it, 7 um apart at their outlines
-set buf_gate [expr {$ux2 - [lindex [centre [dict get $buf_pins out]] 0]}]
-set fb_gate [expr {[lindex [centre [dict get $fb_pins out]] 0] - $fx1}]
 set buf [put hinlna_buf h [expr {$out_x - 3.5 - ($ux2 - $ux1)}] $follower_y]
 set fb [put hinlna_fb 0 [expr {$out_x + 3.5}] $follower_y]
 set core_top [expr {$core_y + $cy2 - $cy1}]
