@@ -210,7 +210,7 @@ The plan was reviewed before design work against the requirements, by working co
    * - R40
      - Straps sized for 5 mA fail at ff_hot, where the macro draws more.
      - medium
-     - Every strap of the supply path is sized for 6 mA. The macro draws 5.83 mA at ff_hot.
+     - Every strap of the supply path is sized for 6 mA of DC current. The macro's settled current is 5.83 mA at ff_hot.
      - The current-density table of the datasheet.
    * - R41
      - New configurations would fail the lock check without locked limits.
