@@ -206,14 +206,14 @@ Every pin is a labelled shape that reaches the macro's edge. The rectangles are 
      - 87.420 0.000 187.500 1.320
      - ground
 
-The abstract obstructs each layer only over the extent of the macro's own shapes on it, not over the whole outline. On met5 that is one rectangle, x 63.62 to 142.45 um and y 1.00 to 90.14 um, about 28% of the outline. On nwell, li1 and met1 to met4 the obstructions and pins cover 77 to 87% of the outline, the margins along the edges are open on every layer, and on met2 and met3 so is the strip right of x 179 um. A router that reads the abstract can therefore route over the rest of the macro. On met5 that part lies over the enable block left of x 63.62 um, the bias block above y 90.14 um, and the core and the follower right of x 142.45 um, where the ``rfin`` and ``ibias`` pins also lie, and a route there couples to the shapes below it. The abstract matches the drawn shapes, so such a route shorts nothing. The figures are read from build/layout/hinlna_top.lef as ``make layout`` writes it, and the leaves' extents from build/layout/hinlna_top.gds.
+The abstract obstructs each layer only over the extent of the macro's own shapes on it, not over the whole outline. On met5 that is one rectangle, x 63.62 to 142.45 um and y 1.00 to 90.14 um, about 28% of the outline. On nwell, li1 and met1 to met4 the obstructions and pins cover 77 to 87% of the outline, the margins along the edges are open on every layer, and on met2 and met3 so is the strip right of x 179 um. A router that reads the abstract can therefore route over the rest of the macro. On met5 that part lies over the enable block left of x 63.62 um, the bias block above y 90.14 um, and the core, the follower and the ``rfin`` pin right of x 142.45 um. A route there shorts nothing, because the abstract matches the drawn shapes, but it couples to the shapes below it. The figures are read from build/layout/hinlna_top.lef as ``make layout`` writes it, and the leaves' extents from build/layout/hinlna_top.gds.
 
 Integration
 ~~~~~~~~~~~
 
 - The followers' deep n-wells lie 8.9 um inside the bottom edge and 14.4 um inside the right edge, more than the 6.3 um that a neighbour's deep n-well needs and the 4.5 um that its n-well needs. Every other well of the macro lies at least 7 um inside its edge, so the macro can be abutted on every side.
 - The supply must land along the whole of the ``vdd`` pin (62 um of met4), for example on met5 with via4 along its length. Fed from one end, the header's own spine adds up to 0.36 Ohm. ``vss`` lands along the bottom strip.
-- The settled supply current is at most 5.83 mA (ff_hot), and the supply straps are sized for 6 mA of DC current. Each rising ``en`` draws an inrush well above the settled current for about the one-shot's 100 ns, while the header charges the 7 pF on ``vdda`` and the fast-charge switches pull ``vbp`` down, so the supply must carry that peak. No run of the project records its peak or its charge: the wake bench writes the supply current but reports only its settled value and the wake-up time, and the wake plot clips the inrush.
+- The settled supply current is at most 5.83 mA (ff_hot), and the supply straps are sized for 6 mA of DC current. Each rising ``en`` draws an inrush well above the settled current for about the one-shot's 100 ns, while the header charges the 7 pF on ``vdda`` and the fast-charge switches pull ``vbp`` down, so the supply must carry that peak. No run of the project records its peak or its charge. The wake bench writes the supply current but reports only its settled value and the wake-up time, and the wake plot clips the inrush.
 - ``rfin`` and ``ibias`` leave on the right edge and ``rfout`` on the bottom edge. ``rfin`` carries the 200 fF pad of the benches outside the macro.
 
 Supply path
